@@ -1,0 +1,5 @@
+// ucml_bias
+module ucml_bias (IREF, VBN);
+  input IREF;
+  output VBN;
+endmodule
