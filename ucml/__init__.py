@@ -1,0 +1,1 @@
+# ucml cell generator
