@@ -83,19 +83,16 @@ class Mos:
         self.fingers, self.width, self.length = fingers, finger_width, length
         end_sd = enc_act + cnt + to_gate
         mid_sd = 2 * to_gate + cnt
-        x1 = x0 + 2 * end_sd + fingers * length + (fingers - 1) * mid_sd
+        x1 = x0 + mos_span(rules, fingers, length)
         y1 = y0 + finger_width
         self.activ = canvas.box("Activ", x0, y0, x1, y1)
 
-        # Source and drain stripes
-        self.stripes = []
-        for k in range(fingers + 1):
-            centre = x0 + enc_act + cnt // 2 if k == 0 else self.gates[-1][1] + to_gate + cnt // 2
+        # Source and drain stripes between the fingers
+        self.gates = [(left, left + length) for left in
+                      (x0 + end_sd + k * (length + mid_sd) for k in range(fingers))]
+        self.stripes = [x0 + enc_act + cnt // 2] + [right + to_gate + cnt // 2 for _, right in self.gates]
+        for centre in self.stripes:
             contacts(canvas, centre - cnt // 2, y0 + enc_act, centre + cnt // 2, y1 - enc_act)
-            self.stripes.append(centre)
-            if k < fingers:
-                left = (x0 + end_sd if k == 0 else self.gates[-1][1] + mid_sd)
-                self.gates = getattr(self, "gates", []) + [(left, left + length)]
         self.stripe_bottom = y0 + enc_act - m1_endcap
         self.stripe_top = y1 - enc_act + m1_endcap
         for centre in self.stripes:
@@ -168,12 +165,6 @@ class Rppd:
             self.heads.append(canvas.box("Metal1", x0 + poly_enc - m1_endcap, bottom - m1_endcap,
                                          x1 - poly_enc + m1_endcap, bottom + cnt + m1_endcap))
         self.outline = (x0 - implant, y0 - head - implant, x1 + implant, y1 + head + implant)
-
-
-def rppd_outline(rules, width, length):
-    implant = max(rules.nm("Rppd_b"), rules.nm("Rppd_d"))
-    head = rules.nm("Rppd_c") + rules.nm("Cnt_a") + rules.nm("Cnt_d")
-    return head + implant
 
 
 # Closed ptap1 ring: Activ, pSD, contacts and Metal1 all round

@@ -1,7 +1,7 @@
 # Cell template
 import klayout.db as db
 
-from .draw import Canvas, Mos, Rppd, mos_span, pad_size, ring, via_pad
+from .draw import Canvas, Mos, mos_span, ring, via_pad
 from .rules import snap_up
 
 SITE_WIDTH = 480
@@ -80,8 +80,8 @@ class Template:
 
     def pair_gap(self):
         rules = self.rules
-        end_sd = rules.nm("Cnt_c") + rules.nm("Cnt_a") + rules.nm("Cnt_f")
-        return snap_up(max(rules.nm("Act_b"), rules.drain_spacing - 2 * (PAIR_LENGTH + end_sd)))
+        edge = (mos_span(rules, 2, PAIR_LENGTH) - rules.nm("Cnt_a") - 2 * rules.nm("Cnt_f")) // 2
+        return snap_up(max(rules.nm("Act_b"), rules.drain_spacing - 2 * edge))
 
     def ring_span(self, inner_width):
         return inner_width + 2 * (self.inner_side + self.ring_width + self.edge)
