@@ -1,12 +1,21 @@
-PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
+# ucml build, views and tests
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+BASE_PYTHON ?= python3
 
-all:
+all: $(VENV)/installed
 	$(PYTHON) -m ucml.build --out build
 
 views: all
 	cp build/lef/*.lef lef/
 
-test:
+test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
+
+# Create or refresh the project venv when the package's requirements change
+$(VENV)/installed: pyproject.toml
+	$(BASE_PYTHON) -m venv $(VENV)
+	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
+	touch $@
 
 .PHONY: all views test
