@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 MACRO ucml_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 5.76 BY 26.88 ;
+  SIZE 4.32 BY 26.88 ;
   SYMMETRY X Y ;
   SITE ucml_site ;
   PIN IREF
@@ -14,7 +14,7 @@ MACRO ucml_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 2.06 6.455 2.26 10.2 ;
+        RECT 2.06 6.535 2.26 8.78 ;
     END
   END IREF
   PIN VBN
@@ -22,7 +22,7 @@ MACRO ucml_bias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 7.04 5.76 7.24 ;
+        RECT 0 7.04 4.32 7.24 ;
     END
   END VBN
   PIN VDD
@@ -30,7 +30,7 @@ MACRO ucml_bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 22.58 5.76 26.88 ;
+        RECT 0 22.585 4.32 26.88 ;
     END
   END VDD
   PIN VSS
@@ -38,42 +38,39 @@ MACRO ucml_bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 5.76 4.3 ;
+        RECT 0 0 4.32 4.295 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.19 4.3 0.855 7.51 ;
-      RECT 1.855 4.3 2.145 6.775 ;
-      RECT 3.615 4.3 3.905 6.775 ;
-      RECT 4.905 4.3 5.57 7.51 ;
-      RECT 2.735 4.815 3.025 6.775 ;
-      RECT 3.26 6.98 3.55 6.995 ;
-      RECT 2.21 6.995 3.55 7.285 ;
-      RECT 3.26 7.285 3.55 7.3 ;
-      RECT 0.19 7.51 5.57 8.11 ;
-      RECT 2.015 10.04 2.305 10.07 ;
-      RECT 1.78 10.07 2.54 10.33 ;
-      RECT 2.015 10.33 2.305 10.36 ;
-      RECT 2.495 17.4 2.785 17.43 ;
-      RECT 1.78 17.43 2.785 17.69 ;
-      RECT 2.495 17.69 2.785 17.72 ;
+      RECT 0.185 4.295 0.91 7.51 ;
+      RECT 1.135 4.295 1.425 6.775 ;
+      RECT 2.895 4.295 3.185 6.775 ;
+      RECT 3.41 4.295 4.135 7.51 ;
+      RECT 2.015 4.815 2.305 6.775 ;
+      RECT 2.495 6.98 2.785 6.995 ;
+      RECT 1.49 6.995 2.83 7.285 ;
+      RECT 2.495 7.285 2.785 7.3 ;
+      RECT 0.185 7.51 4.135 8.11 ;
+      RECT 2.015 8.62 2.305 8.65 ;
+      RECT 1.78 8.65 2.54 8.91 ;
+      RECT 2.015 8.91 2.305 8.94 ;
+      RECT 2.495 15.98 2.785 16.01 ;
+      RECT 1.78 16.01 2.785 16.27 ;
+      RECT 2.495 16.27 2.785 16.3 ;
     LAYER Metal2 ;
-      RECT 1.735 6.31 3.025 6.455 ;
-      RECT 1.735 6.455 2.06 6.6 ;
-      RECT 2.26 6.455 3.025 6.6 ;
+      RECT 2.015 6.39 2.305 6.535 ;
+      RECT 2.015 6.535 2.06 6.68 ;
+      RECT 2.26 6.535 2.305 6.68 ;
       RECT 2.495 6.89 2.785 7.39 ;
-      RECT 3.26 6.89 3.55 7.39 ;
-      RECT 2.54 7.39 2.74 17.31 ;
-      RECT 2.015 9.95 2.06 10.2 ;
-      RECT 2.26 9.95 2.305 10.2 ;
-      RECT 2.015 10.2 2.305 10.45 ;
-      RECT 2.495 17.31 2.785 17.81 ;
+      RECT 2.54 7.39 2.74 15.89 ;
+      RECT 2.015 8.53 2.06 8.78 ;
+      RECT 2.26 8.53 2.305 8.78 ;
+      RECT 2.015 8.78 2.305 9.03 ;
+      RECT 2.495 15.89 2.785 16.39 ;
     LAYER Metal3 ;
       RECT 2.495 6.89 2.785 7.04 ;
-      RECT 3.26 6.89 3.55 7.04 ;
       RECT 2.495 7.24 2.785 7.39 ;
-      RECT 3.26 7.24 3.55 7.39 ;
   END
 END ucml_bias
 

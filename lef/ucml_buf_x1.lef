@@ -14,7 +14,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 17.225 3.7 18.37 ;
+        RECT 3.5 17.225 3.7 17.935 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.9 17.225 6.1 18.37 ;
+        RECT 5.9 17.225 6.1 17.935 ;
     END
   END A_N
   PIN VBN
@@ -38,7 +38,7 @@ MACRO ucml_buf_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 22.58 9.6 26.88 ;
+        RECT 0 22.585 9.6 26.88 ;
     END
   END VDD
   PIN VSS
@@ -46,7 +46,7 @@ MACRO ucml_buf_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 9.6 4.3 ;
+        RECT 0 0 9.6 4.295 ;
     END
   END VSS
   PIN Y
@@ -54,7 +54,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.38 16.58 6.58 19.03 ;
+        RECT 6.38 16.765 6.58 19.035 ;
     END
   END Y
   PIN Y_N
@@ -62,18 +62,18 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 16.58 3.22 19.03 ;
+        RECT 3.02 16.765 3.22 19.035 ;
     END
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 0.19 4.3 0.905 7.51 ;
-      RECT 1.135 4.3 1.425 6.775 ;
-      RECT 2.895 4.3 3.185 6.775 ;
-      RECT 4.655 4.3 4.945 6.775 ;
-      RECT 6.415 4.3 6.705 6.775 ;
-      RECT 8.175 4.3 8.465 6.775 ;
-      RECT 8.695 4.3 9.41 7.51 ;
+      RECT 0.185 4.295 0.91 7.51 ;
+      RECT 1.135 4.295 1.425 6.775 ;
+      RECT 2.895 4.295 3.185 6.775 ;
+      RECT 4.655 4.295 4.945 6.775 ;
+      RECT 6.415 4.295 6.705 6.775 ;
+      RECT 8.175 4.295 8.465 6.775 ;
+      RECT 8.69 4.295 9.415 7.51 ;
       RECT 2.015 4.815 2.305 6.775 ;
       RECT 3.775 4.815 4.065 6.775 ;
       RECT 5.535 4.815 5.825 6.775 ;
@@ -83,12 +83,12 @@ MACRO ucml_buf_x1
       RECT 1.49 6.995 8.11 7.285 ;
       RECT 1.49 7.285 1.78 7.3 ;
       RECT 7.82 7.285 8.11 7.3 ;
-      RECT 0.19 7.51 9.41 8.11 ;
-      RECT 0.19 8.11 0.79 13.595 ;
-      RECT 8.81 8.11 9.41 13.595 ;
-      RECT 0.19 13.595 9.41 14.195 ;
-      RECT 0.19 14.195 0.905 17.74 ;
-      RECT 8.695 14.195 9.41 17.74 ;
+      RECT 0.185 7.51 9.415 8.11 ;
+      RECT 0.185 8.11 0.785 13.595 ;
+      RECT 8.815 8.11 9.415 13.595 ;
+      RECT 0.185 13.595 9.415 14.195 ;
+      RECT 0.185 14.195 0.91 17.74 ;
+      RECT 8.69 14.195 9.415 17.74 ;
       RECT 2.185 14.545 2.475 17.005 ;
       RECT 2.695 14.545 2.985 17.005 ;
       RECT 3.205 14.545 3.495 17.005 ;
@@ -105,37 +105,37 @@ MACRO ucml_buf_x1
       RECT 5.44 17.225 7.06 17.515 ;
       RECT 3.455 17.515 3.745 17.53 ;
       RECT 5.855 17.515 6.145 17.53 ;
-      RECT 0.19 17.74 9.41 18.34 ;
-      RECT 2.975 18.87 3.265 18.9 ;
-      RECT 6.335 18.87 6.625 18.9 ;
-      RECT 2.74 18.9 3.5 19.16 ;
-      RECT 6.1 18.9 6.86 19.16 ;
-      RECT 2.975 19.16 3.265 19.19 ;
-      RECT 6.335 19.16 6.625 19.19 ;
+      RECT 0.185 17.74 9.415 18.34 ;
+      RECT 2.975 18.875 3.265 18.905 ;
+      RECT 6.335 18.875 6.625 18.905 ;
+      RECT 2.74 18.905 3.5 19.165 ;
+      RECT 6.1 18.905 6.86 19.165 ;
+      RECT 2.975 19.165 3.265 19.195 ;
+      RECT 6.335 19.165 6.625 19.195 ;
     LAYER Metal2 ;
-      RECT 2.015 6.31 7.585 6.6 ;
-      RECT 4.46 6.6 4.66 14.725 ;
+      RECT 2.015 6.39 7.585 6.68 ;
+      RECT 4.46 6.68 4.66 14.545 ;
       RECT 1.49 6.89 1.78 7.39 ;
       RECT 7.82 6.89 8.11 7.39 ;
-      RECT 2.185 14.725 7.415 15.015 ;
-      RECT 2.695 16.435 4.005 16.58 ;
-      RECT 5.595 16.435 6.905 16.58 ;
-      RECT 2.695 16.58 3.02 16.725 ;
-      RECT 3.22 16.58 4.005 16.725 ;
-      RECT 5.595 16.58 6.38 16.725 ;
-      RECT 6.58 16.58 6.905 16.725 ;
+      RECT 2.185 14.545 7.415 14.835 ;
+      RECT 2.695 16.62 4.005 16.765 ;
+      RECT 5.595 16.62 6.905 16.765 ;
+      RECT 2.695 16.765 3.02 16.91 ;
+      RECT 3.22 16.765 4.005 16.91 ;
+      RECT 5.595 16.765 6.38 16.91 ;
+      RECT 6.58 16.765 6.905 16.91 ;
       RECT 3.455 17.12 3.745 17.225 ;
       RECT 5.855 17.12 6.145 17.225 ;
       RECT 3.455 17.225 3.5 17.62 ;
       RECT 3.7 17.225 3.745 17.62 ;
       RECT 5.855 17.225 5.9 17.62 ;
       RECT 6.1 17.225 6.145 17.62 ;
-      RECT 2.975 18.78 3.02 19.03 ;
-      RECT 3.22 18.78 3.265 19.03 ;
-      RECT 6.335 18.78 6.38 19.03 ;
-      RECT 6.58 18.78 6.625 19.03 ;
-      RECT 2.975 19.03 3.265 19.28 ;
-      RECT 6.335 19.03 6.625 19.28 ;
+      RECT 2.975 18.785 3.02 19.035 ;
+      RECT 3.22 18.785 3.265 19.035 ;
+      RECT 6.335 18.785 6.38 19.035 ;
+      RECT 6.58 18.785 6.625 19.035 ;
+      RECT 2.975 19.035 3.265 19.285 ;
+      RECT 6.335 19.035 6.625 19.285 ;
     LAYER Metal3 ;
       RECT 1.49 6.89 1.78 7.04 ;
       RECT 7.82 6.89 8.11 7.04 ;

@@ -1,13 +1,37 @@
 # Rule table tests
+import shutil
+from pathlib import Path
+
 import pytest
 
-from ucml.rules import KitError, RuleError, Rules
+from ucml.rules import KIT_FILES, KitError, RuleError, Rules, snap_down, snap_up
+
+
+# Copy the kit files that the rule table reads, with one of them rewritten
+def fake_kit(tmp_path, key=None, edit=None):
+    real = Rules()
+    for name, relative in KIT_FILES["ihp-sg13g2"].items():
+        target = tmp_path / "ihp-sg13g2" / relative
+        target.parent.mkdir(parents=True, exist_ok=True)
+        if name == key:
+            if edit is not None:
+                target.write_text(edit(Path(real.files[name]).read_text()))
+        else:
+            shutil.copy(real.files[name], target)
+    return str(tmp_path)
 
 
 def test_reads_kit_values():
     rules = Rules()
     assert rules.nm("Cnt_a") > 0
     assert rules.layer("Activ") != rules.layer("Metal1")
+    assert rules.grid > 0
+    assert rules.pitch("Metal2") > 0 and rules.pitch("Metal3") > 0
+
+
+def test_copied_kit_reads_the_same(tmp_path):
+    rules = Rules(pdk_root=fake_kit(tmp_path))
+    assert rules.pitch("Metal2") == Rules().pitch("Metal2")
 
 
 def test_unknown_kit():
@@ -20,9 +44,57 @@ def test_unknown_rule():
         Rules().um("no_such_rule")
 
 
+def test_unknown_pitch():
+    with pytest.raises(RuleError):
+        Rules().pitch("Activ")
+
+
 def test_garbled_rules(tmp_path):
-    kit = tmp_path / "ihp-sg13g2" / "libs.tech/klayout/python/sg13g2_pycell_lib"
-    kit.mkdir(parents=True)
-    (kit / "sg13g2_tech_mod.json").write_text("{ not json")
+    root = fake_kit(tmp_path, "rules", lambda text: "{ not json")
     with pytest.raises(KitError):
-        Rules(pdk_root=str(tmp_path))
+        Rules(pdk_root=root)
+
+
+def test_zero_grid(tmp_path):
+    root = fake_kit(tmp_path, "rules", lambda text: text.replace('"grid": 0.005', '"grid": 0'))
+    with pytest.raises(KitError):
+        Rules(pdk_root=root).grid
+
+
+@pytest.mark.parametrize("key", ["rules", "layers", "tech_lef"])
+def test_missing_kit_file(tmp_path, key):
+    with pytest.raises(KitError):
+        Rules(pdk_root=fake_kit(tmp_path, key))
+
+
+def test_garbled_layers(tmp_path):
+    root = fake_kit(tmp_path, "layers", lambda text: text[: len(text) // 2])
+    with pytest.raises(KitError):
+        Rules(pdk_root=root)
+
+
+def test_unreadable_layer_source(tmp_path):
+    root = fake_kit(tmp_path, "layers", lambda text: text.replace("<source>8/0</source>", "<source>8-0</source>", 1))
+    with pytest.raises(KitError):
+        Rules(pdk_root=root)
+
+
+def test_lef_without_pitch(tmp_path):
+    root = fake_kit(tmp_path, "tech_lef", lambda text: "\n".join(
+        line for line in text.splitlines() if not line.strip().startswith("PITCH")))
+    with pytest.raises(KitError):
+        Rules(pdk_root=root)
+
+
+def test_garbled_pitch(tmp_path):
+    root = fake_kit(tmp_path, "tech_lef", lambda text: text.replace("PITCH\t\t0.48 ;", "PITCH\t\tabc ;", 1))
+    with pytest.raises(KitError):
+        Rules(pdk_root=root)
+
+
+def test_snap():
+    assert snap_up(480, 5) == 480
+    assert snap_up(481, 5) == 485
+    assert snap_down(484, 5) == 480
+    assert snap_up(-3, 5) == 0
+    assert snap_down(-3, 5) == -5

@@ -1,7 +1,7 @@
 # Drawing primitives
 import klayout.db as db
 
-from .rules import snap_up
+from .rules import snap_down
 
 
 class Canvas:
@@ -31,16 +31,16 @@ class Canvas:
         self.box(metal, box.left, box.bottom, box.right, box.top)
         self.box(metal + ".pin", box.left, box.bottom, box.right, box.top)
         centre = box.center()
-        self.label(metal + ".text", centre.x, centre.y, net)
+        self.label(metal + ".text", self.rules.snap_down(centre.x), self.rules.snap_down(centre.y), net)
 
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.index(layer))).merged()
 
 
-def cuts_along(start, stop, size, space):
+def cuts_along(start, stop, size, space, grid):
     count = max(1, (stop - start + space) // (size + space))
     used = count * size + (count - 1) * space
-    first = start + ((stop - start - used) // 2) // 5 * 5
+    first = start + snap_down((stop - start - used) // 2, grid)
     return [first + k * (size + space) for k in range(count)]
 
 
@@ -48,22 +48,32 @@ def cuts_along(start, stop, size, space):
 def contacts(canvas, x0, y0, x1, y1):
     rules = canvas.rules
     size, space = rules.nm("Cnt_a"), rules.nm("Cnt_b")
-    for x in cuts_along(x0, x1, size, space):
-        for y in cuts_along(y0, y1, size, space):
+    for x in cuts_along(x0, x1, size, space, rules.grid):
+        for y in cuts_along(y0, y1, size, space, rules.grid):
             canvas.box("Cont", x, y, x + size, y + size)
+
+
+def _via_rules(via):
+    return ("V1_a", "V1_c1") if via == "Via1" else ("Vn_a", "Vn_c1")
 
 
 def via_pad(canvas, lower, via, upper, x, y, grow=True):
     rules = canvas.rules
-    size = rules.nm("V1_a" if via == "Via1" else "Vn_a")
-    endcap = rules.nm("V1_c1" if via == "Via1" else "Vn_c1")
-    half = size // 2
+    size_rule, endcap_rule = _via_rules(via)
+    half = rules.nm(size_rule) // 2
     canvas.box(via, x - half, y - half, x + half, y + half)
-    pad = half + endcap
+    pad = half + rules.nm(endcap_rule)
     for metal in (lower, upper):
-        least = rules.um("M1_d" if metal == "Metal1" else "Mn_d") * 1e6
-        rise = max(pad, snap_up(int(least / (2 * pad)) // 2 + 1)) if grow else pad
+        rise = pad_rise(rules, metal, via) if grow else pad
         canvas.box(metal, x - pad, y - rise, x + pad, y + rise)
+
+
+# Half height of a via pad on a metal, stretched to the metal's least area
+def pad_rise(rules, metal, via):
+    size_rule, endcap_rule = _via_rules(via)
+    pad = rules.nm(size_rule) // 2 + rules.nm(endcap_rule)
+    least = rules.nm2("M1_d" if metal == "Metal1" else "Mn_d")
+    return max(pad, rules.snap_up(-(-least // (4 * pad))))
 
 
 def pad_size(rules):
@@ -103,7 +113,7 @@ class Mos:
         bar = max(stripe, cnt + 2 * m1_endcap)
         lift = max(rules.nm("Gat_d"), rules.nm("Cnt_e") - poly_enc,
                    m1_space - (self.stripe_top - y1) - (strap_height - bar) // 2)
-        lift = snap_up(lift)
+        lift = rules.snap_up(lift)
         strap_bottom = y1 + lift
         self.strap = (strap_bottom, strap_bottom + strap_height)
         for left, right in self.gates:
@@ -122,6 +132,18 @@ class Mos:
 
     def sources(self):
         return self.stripes[0::2]
+
+    # Via row at the foot of the stripes
+    def bottom_bar_y(self):
+        return self.stripe_bottom + pad_size(self.canvas.rules) // 2
+
+    # Via row at the head of the stripes, clear of a Metal2 via pad on the gate strap
+    def top_bar_y(self):
+        rules = self.canvas.rules
+        half = pad_size(rules) // 2
+        rise = max(pad_rise(rules, "Metal2", "Via1"), pad_rise(rules, "Metal2", "Via2"))
+        strap_pad = (self.strap[0] + self.strap[1]) // 2 - rise
+        return rules.snap_down(min(self.stripe_top - half, strap_pad - rules.nm("Mn_b") - half))
 
     def drains(self):
         return self.stripes[1::2]
@@ -150,8 +172,7 @@ class Rppd:
         rules = canvas.rules
         cnt, poly_enc, m1_endcap = rules.nm("Cnt_a"), rules.nm("Cnt_d"), rules.nm("M1_c1")
         to_salblock = rules.nm("Rppd_c")
-        implant = max(rules.nm("Rppd_b"), rules.nm("Rppd_d"))
-        head = to_salblock + cnt + poly_enc
+        head, implant = rppd_ends(rules)
         x1, y1 = x0 + width, y0 + length
         canvas.box("GatPoly", x0, y0 - head, x1, y1 + head)
         canvas.box("pSD", x0 - implant, y0 - head - implant, x1 + implant, y1 + head + implant)
@@ -165,6 +186,12 @@ class Rppd:
             self.heads.append(canvas.box("Metal1", x0 + poly_enc - m1_endcap, bottom - m1_endcap,
                                          x1 - poly_enc + m1_endcap, bottom + cnt + m1_endcap))
         self.outline = (x0 - implant, y0 - head - implant, x1 + implant, y1 + head + implant)
+
+
+# Poly head beyond the body, and implant beyond the poly
+def rppd_ends(rules):
+    head = rules.nm("Rppd_c") + rules.nm("Cnt_a") + rules.nm("Cnt_d")
+    return head, max(rules.nm("Rppd_b"), rules.nm("Rppd_d"))
 
 
 # Closed ptap1 ring: Activ, pSD, contacts and Metal1 all round
@@ -182,12 +209,12 @@ def ring(canvas, x0, y0, x1, y1):
 
     # Contact rows along the middle of each side
     cnt = rules.nm("Cnt_a")
-    offset = (width - cnt) // 2 // 5 * 5
+    offset = rules.snap_down((width - cnt) // 2)
     space = rules.nm("Cnt_b1")
     for y in (y0 + offset, y1 - offset - cnt):
-        for x in cuts_along(x0 + offset, x1 - offset, cnt, space):
+        for x in cuts_along(x0 + offset, x1 - offset, cnt, space, rules.grid):
             canvas.box("Cont", x, y, x + cnt, y + cnt)
     for x in (x0 + offset, x1 - offset - cnt):
-        for y in cuts_along(y0 + width + space, y1 - width - space, cnt, space):
+        for y in cuts_along(y0 + width + space, y1 - width - space, cnt, space, rules.grid):
             canvas.box("Cont", x, y, x + cnt, y + cnt)
     return db.Box(x0, y0, x1, y1)

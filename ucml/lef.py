@@ -1,7 +1,7 @@
 # LEF views from the drawn layout
 import klayout.db as db
 
-from .template import SITE_WIDTH, Template
+from .template import Template
 
 DIRECTIONS = {
     "A": "INPUT", "A_N": "INPUT", "A0": "INPUT", "A0_N": "INPUT", "A1": "INPUT", "A1_N": "INPUT",
@@ -37,7 +37,7 @@ def write_site_lef(rules, path):
         "SITE ucml_site",
         "  CLASS CORE ;",
         "  SYMMETRY Y ;",
-        f"  SIZE {um(SITE_WIDTH)} BY {um(template.height)} ;",
+        f"  SIZE {um(template.site_width)} BY {um(template.height)} ;",
         "END ucml_site",
         "",
         "END LIBRARY",

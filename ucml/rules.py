@@ -1,12 +1,9 @@
 # Rule table
 import json
-import math
 import os
 import re
 import xml.etree.ElementTree as ElementTree
 from pathlib import Path
-
-GRID_NM = 5
 
 KIT_FILES = {
     "ihp-sg13g2": {
@@ -38,8 +35,16 @@ def nm(value_um):
     return int(round(value_um * 1000))
 
 
-def snap_up(value_nm, step=GRID_NM):
-    return int(math.ceil(value_nm / step - 1e-9)) * step
+def nm2(value_um2):
+    return int(round(value_um2 * 1e6))
+
+
+def snap_up(value_nm, step):
+    return -(-value_nm // step) * step
+
+
+def snap_down(value_nm, step):
+    return value_nm // step * step
 
 
 class Rules:
@@ -57,7 +62,7 @@ class Rules:
         self.files = files
         self._rules = _read_rules(files["rules"])
         self._layers = _read_layers(files["layers"])
-        self._sheet = _read_sheet_resistance(files["tech_lef"])
+        self._sheet, self._pitch = _read_tech_lef(files["tech_lef"])
 
         unknown = set(hardening) - set(HARDENING)
         if unknown:
@@ -88,15 +93,35 @@ class Rules:
         except KeyError:
             raise RuleError(f"layer {key} is not in {self.files['layers']}") from None
 
+    # Kit area rule in nm2 (M1_d)
+    def nm2(self, name):
+        return nm2(self.um(name))
+
     def sheet_resistance(self, layer):
         try:
             return self._sheet[layer]
         except KeyError:
             raise RuleError(f"no RPERSQ for {layer} in {self.files['tech_lef']}") from None
 
+    # Routing pitch of a metal in nm, from the kit's technology LEF
+    def pitch(self, layer):
+        try:
+            return self._pitch[layer]
+        except KeyError:
+            raise RuleError(f"no PITCH for {layer} in {self.files['tech_lef']}") from None
+
     @property
     def grid(self):
-        return self.nm("grid")
+        grid = self.nm("grid")
+        if grid <= 0:
+            raise KitError(f"kit rule grid in {self.files['rules']} is not positive")
+        return grid
+
+    def snap_up(self, value_nm):
+        return snap_up(value_nm, self.grid)
+
+    def snap_down(self, value_nm):
+        return snap_down(value_nm, self.grid)
 
     @property
     def ring_width(self):
@@ -140,16 +165,32 @@ def _read_layers(path):
     return layers
 
 
-def _read_sheet_resistance(path):
+def _read_tech_lef(path):
     try:
         text = path.read_text()
     except OSError as error:
         raise KitError(f"cannot read kit LEF {path}: {error.strerror}") from None
-    sheet = {}
+    sheet, pitch = {}, {}
     for block in re.finditer(r"^LAYER\s+(\S+)(.*?)^END\s+\1", text, re.S | re.M):
-        match = re.search(r"RESISTANCE\s+RPERSQ\s+([0-9.eE+-]+)\s*;", block.group(2))
+        name, body = block.group(1), block.group(2)
+        match = re.search(r"RESISTANCE\s+RPERSQ\s+(\S+)\s*;", body)
         if match:
-            sheet[block.group(1)] = float(match.group(1))
+            sheet[name] = _lef_number(path, name, "RPERSQ", match.group(1))
+        match = re.search(r"^\s*PITCH\s+(\S+)\s*;", body, re.M)
+        if match:
+            pitch[name] = nm(_lef_number(path, name, "PITCH", match.group(1)))
     if not sheet:
         raise KitError(f"kit LEF {path} gives no sheet resistance")
-    return sheet
+    if not pitch:
+        raise KitError(f"kit LEF {path} gives no routing pitch")
+    return sheet, pitch
+
+
+def _lef_number(path, layer, key, text):
+    try:
+        value = float(text)
+    except ValueError:
+        raise KitError(f"{key} of {layer} in {path} is not a number: {text!r}") from None
+    if value <= 0:
+        raise KitError(f"{key} of {layer} in {path} is not positive: {text!r}")
+    return value

@@ -1,6 +1,6 @@
 # Shared cell parts
 from ..draw import Mos, mos_span, pad_size
-from ..template import TAIL_UNIT
+from ..sizing import TAIL_UNIT
 
 
 # Tail of a stage: the bias diode repeated, sources on the VSS rail

@@ -1,10 +1,10 @@
 # ucml_buf_x1
 from ..draw import Canvas, Mos, Rppd, mos_span, pad_size, via_pad
-from ..template import LOAD, PAIR_FINGER_WIDTH, PAIR_LENGTH, Template, vertical
+from ..sizing import SIZES
+from ..template import Template, vertical
 from .common import tail, tail_span
 
-TAIL_UNITS = 4
-PAIR_FINGERS = 4
+SIZE = SIZES["ucml_buf_x1"]
 
 
 def draw(rules, layout=None, name="ucml_buf_x1"):
@@ -12,22 +12,22 @@ def draw(rules, layout=None, name="ucml_buf_x1"):
     canvas = Canvas(rules, name, layout)
     pad = pad_size(rules)
     wire = template.track_width
+    pair, load, units = SIZE["pair"], SIZE["load"], SIZE["tail_units"]
 
     # Widths and placement
-    half_span = mos_span(rules, PAIR_FINGERS, PAIR_LENGTH)
-    gap = template.pair_gap()
+    half_span = mos_span(rules, pair["fingers"], pair["length"])
+    gap = template.pair_gap(pair["length"])
     pair_span = 2 * half_span + gap
-    inner = max(tail_span(rules, TAIL_UNITS), pair_span)
+    inner = max(tail_span(rules, units), pair_span)
     width = template.cell_width(inner)
     ring_left = (width - template.ring_span(inner)) // 2 + template.edge
     ring_right = width - ring_left
     inside = ring_left + template.ring_width + template.inner_side
 
     # Tail
-    tail_left = inside + (inner - tail_span(rules, TAIL_UNITS)) // 2
-    tail_mos = tail(template, canvas, tail_left, TAIL_UNITS)
-    tail_bar_y = tail_mos.activ.top - 200 - pad // 2 + 5
-    tail_bar = tail_mos.bar(tail_mos.drains(), tail_bar_y)
+    tail_left = inside + (inner - tail_span(rules, units)) // 2
+    tail_mos = tail(template, canvas, tail_left, units)
+    tail_bar = tail_mos.bar(tail_mos.drains(), tail_mos.top_bar_y())
     for x in (tail_mos.gate_bar.left + pad // 2, tail_mos.gate_bar.right - pad // 2):
         template.bias_tap(canvas, x)
     template.ring(canvas, ring_left, ring_right, template.tail_ring)
@@ -37,12 +37,10 @@ def draw(rules, layout=None, name="ucml_buf_x1"):
     halves = []
     for k in range(2):
         x0 = pair_left + k * (half_span + gap)
-        halves.append(Mos(canvas, x0, template.upper_y, PAIR_FINGERS, PAIR_FINGER_WIDTH, PAIR_LENGTH))
-    source_y = template.upper_y + 200 + pad // 2
-    drain_y = template.upper_y + PAIR_FINGER_WIDTH - 300 - pad // 2
+        halves.append(Mos(canvas, x0, template.upper_y, pair["fingers"], pair["finger_width"], pair["length"]))
     sources = halves[0].sources() + halves[1].sources()
-    source_bar = halves[0].bar(sources, source_y)
-    drain_bars = [half.bar(half.drains(), drain_y) for half in halves]
+    source_bar = halves[0].bar(sources, halves[0].bottom_bar_y())
+    drain_bars = [half.bar(half.drains(), half.top_bar_y()) for half in halves]
     template.ring(canvas, ring_left, ring_right, template.upper_ring)
 
     # Common source down to the tail drain
@@ -61,12 +59,12 @@ def draw(rules, layout=None, name="ucml_buf_x1"):
         inner_track = choices[-1] if k == 0 else choices[0]
         gate_y = (half.strap[0] + half.strap[1]) // 2
         via_pad(canvas, "Metal1", "Via1", "Metal2", inner_track, gate_y)
-        stub = vertical(canvas, inner_track, gate_y - pad // 2, gate_y + 1000, wire)
+        stub = vertical(canvas, inner_track, gate_y - pad // 2, gate_y - pad // 2 + template.stub_length, wire)
         canvas.pin("Metal2", stub, gate_net)
 
-        load_x = outer - LOAD["width"] // 2
-        load = Rppd(canvas, load_x, template.load_y, LOAD["width"], LOAD["length"])
-        head_y = load.heads[0].center().y
+        load_x = outer - load["width"] // 2
+        resistor = Rppd(canvas, load_x, template.load_y, load["width"], load["length"])
+        head_y = resistor.heads[0].center().y
         via_pad(canvas, "Metal1", "Via1", "Metal2", outer, head_y)
         out = vertical(canvas, outer, drain_bars[k].center().y, head_y, wire)
         canvas.pin("Metal2", out, drain_net)

@@ -1,0 +1,76 @@
+# Template and drawing tests
+import klayout.db as db
+import pytest
+
+from ucml import sizing
+from ucml.cells import CELLS
+from ucml.draw import Canvas, Mos, pad_rise, pad_size
+from ucml.rules import Rules
+from ucml.template import Template, rail_width
+
+
+@pytest.fixture(scope="module")
+def rules():
+    return Rules()
+
+
+def test_site_and_tracks_follow_kit_pitches(rules):
+    template = Template(rules)
+    print(f"site {template.site_width} nm, height {template.height} nm, bias track {template.bias_track}")
+    assert template.site_width == rules.pitch("Metal2")
+    assert template.height % rules.pitch("Metal3") == 0
+    assert template.bias_y == template.bias_track * rules.pitch("Metal3")
+    assert template.tracks(0, 3 * template.site_width) == [template.site_width // 2 + k * template.site_width for k in range(3)]
+
+
+def test_rail_width_by_hand(rules):
+    # 2.65 mA spread along 120 um of Metal1 fed from one end, 5 mV allowed
+    sheet = rules.sheet_resistance("Metal1")
+    width = rail_width(rules)
+    drop = 2.65e-3 * sheet * 120e-6 / (2 * width * 1e-9)
+    narrower = 2.65e-3 * sheet * 120e-6 / (2 * (width - rules.grid) * 1e-9)
+    print(f"rail {width} nm, drop {drop * 1e3:.3f} mV")
+    assert drop <= 5e-3 < narrower
+
+
+def test_pad_rise_meets_least_area(rules):
+    pad = pad_size(rules)
+    for metal, area in (("Metal1", "M1_d"), ("Metal2", "Mn_d")):
+        rise = pad_rise(rules, metal, "Via1")
+        assert pad * 2 * rise >= rules.nm2(area)
+        assert rise == pad // 2 or pad * 2 * (rise - rules.grid) < rules.nm2(area)
+
+
+def test_bars_clear_the_gate_strap(rules):
+    canvas = Canvas(rules, "probe")
+    mos = Mos(canvas, 0, 0, 4, 2500, 130)
+    half = pad_size(rules) // 2
+    top = mos.top_bar_y()
+    strap_centre = (mos.strap[0] + mos.strap[1]) // 2
+    assert top + half <= mos.stripe_top
+    assert strap_centre - pad_rise(rules, "Metal2", "Via1") - (top + half) >= rules.nm("Mn_b")
+    assert mos.bottom_bar_y() - half == mos.stripe_bottom
+
+
+@pytest.mark.parametrize("name", sorted(CELLS))
+def test_cells_on_grid(rules, name):
+    canvas = CELLS[name](rules)
+    grid = rules.grid
+    outline = canvas.region("prBoundary").bbox()
+    assert outline.width() % Template(rules).site_width == 0
+    for layer in canvas.layout.layer_indexes():
+        for shape in canvas.cell.shapes(layer).each():
+            box = shape.bbox()
+            assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top)), (name, box)
+
+
+def test_bias_resistor_too_wide(rules, monkeypatch):
+    monkeypatch.setitem(sizing.SIZES["ucml_bias"], "gate_resistor", {"width": 100000, "length": 6800})
+    with pytest.raises(ValueError, match="does not fit"):
+        CELLS["ucml_bias"](rules)
+
+
+def test_bias_resistor_too_long(rules, monkeypatch):
+    monkeypatch.setitem(sizing.SIZES["ucml_bias"], "gate_resistor", {"width": 800, "length": 40000})
+    with pytest.raises(ValueError, match="VDD rail"):
+        CELLS["ucml_bias"](rules)
