@@ -1,0 +1,313 @@
+Design review
+=============
+
+The design review of the ucml plan raised 22 findings, R1 to R22. Each one
+names a case in which the first plan fails, and the architecture now carries
+the fix for every one of them. The table gives, for each finding, the failing
+case, its severity, the fix, the test or run that covers it and where that
+test stands in CI today. A spec row without a bench is listed as
+``ucml:spec:ROW`` in ``signoff/pending``, so you can match each open entry
+against the end of a CI log.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 7 24 20 22
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+     - Status
+   * - R1
+     - A bias of (VDD - VGS) / Rb drops the buffer tail to 127 to 161 uA at
+       slow_1p08V_125C. The low output then leaves the legal window and
+       ``logic`` fails.
+     - serious
+     - ucml_bias mirrors a 50 uA reference current on ``IREF``, fed by an
+       ideal source in the signoff fixture. The tail limit is now the 270 to
+       330 uA of R21.
+     - Signoff ``logic`` of ucml_buf_x1 with the bias fixture, the bias bench,
+       and the swing and tail-current rows.
+     - partly covered: ``logic`` passes at all three corners and the bias
+       bench runs now. Open: ``bias_tail_current`` and the buf_x1 bench wait
+       for the template step, and the swing and tail rows of the other cells
+       for their benches.
+   * - R2
+     - A two-level latch with 6 to 10 um upper pairs and no level shift flips
+       or holds only 58 to 130 mV at the slow corner. The mux swing ratio
+       falls below 0.95.
+     - serious
+     - Wide upper pairs over a narrower clock or select pair, with the 450 mV
+       swing of R19. Sizes start at 300 uA with 20 um upper pairs, and an
+       in-cell clock preamplifier is the fallback.
+     - The ``latch_held`` row, the swing-ratio rows of ucml_latch and
+       ucml_mux2, and the latch feedback fault.
+     - open: the template step for the sizes, then ucml_latch and ucml_mux2
+       in the step after the template.
+   * - R3
+     - Inputs were driven with more swing than an output had to deliver, so a
+       latch that held under strong drive collapsed at the levels a real
+       driver guarantees.
+     - serious
+     - Inputs are driven at the levels that outputs must reach, VDD - 0.35 V
+       and VDD - 0.03 V (``level_low`` and ``level_high``). R19 moved the low
+       level from VDD - 0.25 V.
+     - Signoff ``logic`` with these levels, and cell benches with inputs
+       driven by a ucml_buf_x1.
+     - partly covered: ``logic`` of ucml_buf_x1 runs at these levels at all
+       three corners. Open: the buf_x1 bench comes with the template step, and
+       the benches of the other cells with those cells.
+   * - R4
+     - Widening every pair to fix R2 takes the fan-out-of-one buffer delay to
+       47 to 89 ps against 45 ps, and a narrow divide-by-two fails at 5 GHz.
+     - serious
+     - Only two-level cells get wide pairs, and the buffer keeps a small one.
+       The mux rate and toggle rows ask for 4 Gb/s and 4 GHz, with 6 as
+       stretch rows.
+     - The ``buf_x1_delay``, ``mux2_rate`` and ``dff_toggle`` rows and their
+       stretch rows.
+     - open: the buf_x1 bench of the template step, and the mux2 and dff
+       benches once ucml_mux2 and ucml_dff are drawn.
+   * - R5
+     - A stated charge of 50 fC was out of reach (latch outputs upset at 14 to
+       23 fC). Nets driven by ideal sources counted as never upset, and every
+       miss blocked a release.
+     - serious
+     - The stated charge is 30 fC and only nets that a cell drives through an
+       n+ junction are struck. The row is the 80% fraction, and nets below it
+       are listed by name without blocking alone.
+     - The CI pass or fail at 30 fC, and ``make upset-study``.
+     - open: the upset study.
+   * - R6
+     - A strike on the bias path nearly erased a held latch's differential for
+       about 4 ns without changing its sign, so a sign test 1 ns later saw no
+       upset.
+     - serious
+     - A storage cell is upset unless its differential is at least half the
+       stated swing, with the right sign, 3 ns after the strike. Other cells
+       are upset below half swing or on a sign change.
+     - A study test with a strike on the bias path, and the slice bench, which
+       strikes ``IREF`` once.
+     - open: the upset study and the slice bench of the 4:1 serializer slice.
+   * - R7
+     - Bisection over every net, corner and case costs about 27 minutes of CI
+       at Release 1 and 72 at Release 2, far over its share.
+     - serious
+     - CI runs one pass or fail at the stated charge per case. Bisection in 8
+       steps, batched per ngspice process, runs in ``make upset-study``.
+     - The stage times printed by ``.ci/run``.
+     - partly covered: ``.ci/run`` prints the time of each stage now. Open:
+       the upset stage itself comes with the upset study.
+   * - R8
+     - ``make`` rewrote the committed LEF. ``rebuilt`` then compared a file
+       with itself, and a stale LEF could never fail.
+     - serious
+     - ``make`` writes only into ``build/``, and ``make views`` refreshes the
+       committed views. CI never runs ``make views`` and fails when ``make``
+       changes the work tree.
+     - The clean-tree step of ``.ci/run`` with signoff ``rebuilt``, and the
+       template check with its bias-track fault.
+     - partly covered: the clean-tree step and ``rebuilt`` run now. Open: the
+       template check and its fault come with the rule proof and hardening
+       checks.
+   * - R9
+     - A rail-resistance bench for ucml_tap or ucml_end reads 0 Ohm for any
+       drawing, because ``signoff extract`` gives a flat netlist with
+       capacitance only.
+     - serious
+     - The tap and end benches judge the DC current between VDD, VSS and
+       ``VBN`` and the capacitance added to ``VBN``. Continuity is left to the
+       template check and slice LVS.
+     - The tap and end benches, the template check, and LVS of the Release 1
+       abutment slice.
+     - open: the rule proof and hardening checks for the tap bench and the
+       template check, ucml_end with the later cells, and the Release 1
+       abutment slice.
+   * - R10
+     - Signoff's energy comparison is decided by integration error, because
+       the supply current of a CML cell stays at Itail while it switches.
+     - serious
+     - The switching energy is measured first and, where it is within
+       integration error, stated in ``[models] differs`` and listed as not
+       compared. Power is given as Itail x VDD per stage.
+     - A characterisation test that compares static power with Itail x VDD.
+     - open: characterisation.
+   * - R11
+     - Tails are referred to VSS at the bias cell, and a VSS drop along a
+       slice cuts every far tail (a 40 mV offset took 193 uA to 136 uA).
+     - serious
+     - The rails are sized from a drop budget for the whole slice, and slices
+       are extracted with ``parasitics = "rc"``.
+     - The slice bench, which reports the tail current of the stage farthest
+       from ucml_bias.
+     - open: the rail budget in the template step, and the slice bench of the
+       4:1 serializer slice.
+   * - R12
+     - ``run_drc.py`` runs density rules by default, and they flag a small
+       rule-test layout everywhere.
+     - minor
+     - All rule structures share one GDS and one run, and each is judged only
+       by its own rule's markers inside its own area.
+     - The rule test.
+     - open: the rule proof and hardening checks.
+   * - R13
+     - No corner combined slow transistors with low-resistance loads. There
+       the tail holds but RL drops by 18%, and a latch that passes the other
+       corners loses its held swing.
+     - serious
+     - A third locked corner, ``slowlowres_1p08V_125C`` (``mos_ss``,
+       ``res_bcs``, 1.08 V, 125 C). The two-level cells are sized for it
+       before the template height is fixed.
+     - Signoff ``logic`` and every spec row at that corner.
+     - partly covered: the corner is locked and ``logic`` of ucml_buf_x1
+       passes there now. Open: its spec rows wait for their benches, and the
+       two-level sizing for the template step.
+   * - R14
+     - ucml_dff has no reset, so the divider can start or be upset into the
+       other phase and send every word rotated. A bench aligned to its start
+       phase still passes.
+     - serious
+     - The slice brings out the word clock ``WCLK`` and ``WCLK_N``, and the
+       datasheet names its launching edge. The bench launches words from
+       ``WCLK`` and runs from both divider states.
+     - The slice bench, run from each divider state, and the
+       ``serializer_errors`` row.
+     - open: the slice bench of the 4:1 serializer slice.
+   * - R15
+     - With the clock held in one phase, a strike on the transparent latch of
+       ucml_dff is overwritten before the check and reads as never upset.
+     - serious
+     - Every strike on ucml_dff runs in both clock phases, and the least
+       charge is kept.
+     - The upset study's test of a flip-flop strike in each phase.
+     - open: the upset study, once ucml_dff is drawn.
+   * - R16
+     - All six storage nets of the latch and flip-flop could upset at 10 fC
+       while the 80% fraction still passed.
+     - serious
+     - The ``upset_storage`` row requires every storage net of ucml_latch and
+       ucml_dff above 30 fC in every state, phase, time and corner. The 80%
+       row stays for all struck nets.
+     - The ``upset_storage`` row and the upset study.
+     - open: the upset study. The row is locked and pending.
+   * - R17
+     - The 30 fC budget ignored that an upset is called at half swing. A 30 fC
+       strike on ``IREF`` with no filter left the buffer 52 mV of its 410 mV
+       differential.
+     - serious
+     - The bias path is struck at ``IREF``, the one n+ junction on it, and
+       ucml_bias gets a filter capacitor of about 2 pF on ``VBN``. Stage
+       currents come from 30 fC schematic strikes.
+     - The strike runs of the template step, the ``IREF`` strike of
+       ucml_bias, and the ``upset_storage`` row.
+     - open: the template step for the capacitor and the strike runs, and the
+       upset study. Only the series gate resistor is drawn so far.
+   * - R18
+     - The VSS drop budget used a strong-inversion figure taken before the
+       tail was drawn, and no slice row measured the farthest tail.
+     - serious
+     - The budget comes from the simulated gm/Id of the drawn tail at each
+       corner. The slice bench reports the tail current and held swing of the
+       stage farthest from ucml_bias.
+     - The ``serializer_far_tail_current`` and ``serializer_far_swing`` rows.
+     - open: the template step for the budget, and the slice bench of the 4:1
+       serializer slice.
+   * - R19
+     - At a 300 mV swing and a 220 mV legal drive, no two-level latch held
+       within bounds at slowlowres_1p08V_125C or kept its storage nets above
+       30 fC.
+     - serious
+     - A 450 mV swing with legal levels at VDD - 0.35 V and VDD - 0.03 V,
+       locked as ``level_low`` and ``level_high``. The swing and hold rows
+       rise to 320 mV.
+     - Signoff ``logic`` at these levels at every corner, the hold and swing
+       rows, and the ``upset_storage`` row.
+     - partly covered: ``logic`` of ucml_buf_x1 passes at these levels at all
+       three corners. Open: the latch, swing and storage rows, until
+       ucml_latch, characterisation and the upset study.
+   * - R20
+     - The 450 mV latch at 200 uA has a CLK-to-Q near 150 ps, so a
+       divide-by-two clocked at 4 GHz put out little more than 1 GHz. The mux
+       missed its static high level at speed.
+     - serious
+     - Latch and mux sizes are chosen against the hold, swing, storage, toggle
+       and rate rows together. The rate and toggle benches judge each bit at
+       its centre, and the static levels stay with ``logic``.
+     - The ``dff_toggle`` and ``mux2_rate`` rows, and the schematic benches
+       of the template step.
+     - open: the template step, then the mux2 and dff benches once those
+       cells are drawn.
+   * - R21
+     - A resistor-loaded output upsets at about Itail x 112 ps whatever its
+       swing. At 200 uA the buffer and mux outputs fall below 30 fC and the
+       Release 1 fraction would be 71%.
+     - serious
+     - The x1 stage current rises to 300 uA with 1.5 kOhm loads, which keeps
+       the 450 mV swing. The locked tail rows are 270 to 330 uA per x1 stage.
+     - The CI strikes at 30 fC and the ``upset_fraction`` row.
+     - open: the template step resizes the tails to six reference units, and
+       the strikes come with the upset study. The drawn tails still have four
+       units and carry about 200 uA.
+   * - R22
+     - The bias diode sits near 0.5 V of drain voltage while a tail at 1.08 V
+       gets 0.27 to 0.35 V. A plain mirror then loses up to 8% at the slow
+       corners and more when cold.
+     - serious
+     - The reference leg sees the tail's drain voltage, or the devices are
+       lengthened and the ratio centred on the worst tail. A sweep from -40 C
+       to 125 C at 1.08 V sets the margin left for the rails.
+     - The bias bench and tail rows at every corner, the temperature sweep of
+       the template step, and the farthest-stage slice rows.
+     - partly covered: the bias bench measures the mirrored tail at all three
+       corners now, with ``bias_tail_current`` pending. Open: the mirror fix
+       and sweep in the template step, and the 4:1 serializer slice rows.
+
+Status
+------
+
+The status column uses three words:
+
+covered
+   Every test or run named for the finding exists in the repository and runs
+   in CI through ``.ci/run`` today.
+
+partly covered
+   Part of the coverage runs in CI now, and the rest comes with a later part
+   of the build. The entry names both.
+
+open
+   The covering test or run comes with a later part of the build, which the
+   entry names. Its cells, checks, faults and rows are listed in
+   ``signoff/pending`` until then, and no release is cut while one remains.
+
+No finding is covered in full yet. The first step delivers ucml_buf_x1 and
+ucml_bias through signoff, so most coverage waits for the parts below, which
+follow the architecture (Build order).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Part
+     - Brings
+   * - Rule proof and hardening checks
+     - Rule test against ``run_drc.py``, ring-continuity, pair-spacing and
+       template checks with their faults, ucml_tap with its bench
+   * - Template step
+     - Schematic sizing benches and strike runs, the bias mirror fix and
+       filter capacitor, the rail budget from gm/Id, the template height, the
+       buf_x1 bench
+   * - Step after the template
+     - ucml_latch and ucml_mux2 with their faults
+   * - Characterisation
+     - Liberty, datasheet, the static power test
+   * - Later cells
+     - ucml_buf_x2, ucml_buf_x4, ucml_dff, ucml_xor2, ucml_and2 and ucml_end
+       with their benches
+   * - Upset study
+     - CI strikes at 30 fC, the storage and fraction rows, ``make upset-study``
+   * - Release 1 abutment slice
+     - Slice LVS of abutted cells
+   * - 4:1 serializer slice
+     - The slice bench with its error and farthest-stage rows

@@ -7,6 +7,10 @@ On a fresh machine you build and test with:
     make
     make test
 
+Both create the project venv `.venv` on first use and install the package's requirements from PyPI into it (`klayout`, and `pytest` for the tests). They need `python3` with its `venv` module and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
+
 `make` writes every view into `build/`. `make views` copies the built LEF over the committed files in `lef/`.
 
-The project needs the `signoff` tool. `signoff run signoff/ucml.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`.
+Every layout dimension comes from the kit's rule file, layer file and technology LEF under `$PDK_ROOT`, from the hardening rules in `ucml/rules.py`, or from constants of the template in `ucml/template.py`. Device sizes are circuit parameters and are given once for each cell in `ucml/sizing.py`. The hand-written netlists in `cdl/` must carry the same sizes.
+
+The project needs the `signoff` tool. `signoff run signoff/ucml.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`. The specification part, `signoff/ucml.limits.toml`, is a locked copy and is never edited here.
