@@ -49,10 +49,25 @@ def test_unknown_pitch():
         Rules().pitch("Activ")
 
 
-def test_garbled_rules(tmp_path):
-    root = fake_kit(tmp_path, "rules", lambda text: "{ not json")
+def _drop_pitch(text):
+    return "\n".join(line for line in text.splitlines() if not line.strip().startswith("PITCH"))
+
+
+# Kit files that read but hold no usable value
+GARBLED = {
+    "rules_not_json": ("rules", lambda text: "{ not json"),
+    "layers_cut_short": ("layers", lambda text: text[: len(text) // 2]),
+    "layer_source": ("layers", lambda text: text.replace("<source>8/0</source>", "<source>8-0</source>", 1)),
+    "lef_without_pitch": ("tech_lef", _drop_pitch),
+    "pitch_not_a_number": ("tech_lef", lambda text: text.replace("PITCH\t\t0.48 ;", "PITCH\t\tabc ;", 1)),
+}
+
+
+@pytest.mark.parametrize("case", sorted(GARBLED))
+def test_garbled_kit_file(tmp_path, case):
+    key, edit = GARBLED[case]
     with pytest.raises(KitError):
-        Rules(pdk_root=root)
+        Rules(pdk_root=fake_kit(tmp_path, key, edit))
 
 
 def test_zero_grid(tmp_path):
@@ -65,31 +80,6 @@ def test_zero_grid(tmp_path):
 def test_missing_kit_file(tmp_path, key):
     with pytest.raises(KitError):
         Rules(pdk_root=fake_kit(tmp_path, key))
-
-
-def test_garbled_layers(tmp_path):
-    root = fake_kit(tmp_path, "layers", lambda text: text[: len(text) // 2])
-    with pytest.raises(KitError):
-        Rules(pdk_root=root)
-
-
-def test_unreadable_layer_source(tmp_path):
-    root = fake_kit(tmp_path, "layers", lambda text: text.replace("<source>8/0</source>", "<source>8-0</source>", 1))
-    with pytest.raises(KitError):
-        Rules(pdk_root=root)
-
-
-def test_lef_without_pitch(tmp_path):
-    root = fake_kit(tmp_path, "tech_lef", lambda text: "\n".join(
-        line for line in text.splitlines() if not line.strip().startswith("PITCH")))
-    with pytest.raises(KitError):
-        Rules(pdk_root=root)
-
-
-def test_garbled_pitch(tmp_path):
-    root = fake_kit(tmp_path, "tech_lef", lambda text: text.replace("PITCH\t\t0.48 ;", "PITCH\t\tabc ;", 1))
-    with pytest.raises(KitError):
-        Rules(pdk_root=root)
 
 
 def test_snap():

@@ -1,5 +1,4 @@
 # Template and drawing tests
-import klayout.db as db
 import pytest
 
 from ucml import sizing

@@ -14,7 +14,7 @@ def draw(rules, layout=None, name="ucml_bias"):
     wire = template.track_width
     units, resistor = SIZE["diode_units"], SIZE["gate_resistor"]
 
-    # Widen the cell one site at a time until the gate resistor fits beside the diode
+    # Widen the cell one site at a time until the gate resistor and its two tracks fit
     inner = tail_span(rules, units)
     for _ in range(MAX_SITES):
         canvas = Canvas(rules, name, layout)
