@@ -26,14 +26,13 @@ def draw(rules, layout=None, name="ucml_bias"):
         inner += template.site_width
     else:
         raise ValueError(f"{name}: the gate resistor does not fit within {MAX_SITES} more sites")
-    width, diode, iref_x, return_x = placed
+    width, ring_left, diode, iref_x, return_x = placed
     half = pad // 2
 
     # Diode, one tail unit in its own ring
     left = min(diode.drains()[0], iref_x) - half
     right = max(diode.drains()[-1], iref_x) + half
     drain_bar = diode.bar(diode.drains(), diode.top_bar_y(), left=left, right=right)
-    ring_left = (width - template.ring_span(inner)) // 2 + template.edge
     template.ring(canvas, ring_left, width - ring_left, template.tail_ring)
     template.frame(canvas, width, template.tail_ring[1])
     template.bias_tap(canvas, return_x)
@@ -56,12 +55,13 @@ def draw(rules, layout=None, name="ucml_bias"):
     return canvas
 
 
-# Diode and the two tracks of the resistor, or None where the resistor leaves the cell
+# Diode, its ring and the two tracks of the resistor, or None where the resistor leaves the cell
 def _place(template, canvas, inner, units, resistor):
     rules = canvas.rules
     half = pad_size(rules) // 2
     width = template.cell_width(inner)
-    inside = (width - template.ring_span(inner)) // 2 + template.edge + template.ring_width + template.inner_side
+    ring_left = (width - template.ring_span(inner)) // 2 + template.edge
+    inside = ring_left + template.ring_width + template.inner_side
     diode = tail(template, canvas, inside + (inner - tail_span(rules, units)) // 2, units)
 
     # Gate tap on the last track over the gate bar, IREF on the track before it
@@ -73,4 +73,4 @@ def _place(template, canvas, inner, units, resistor):
     margin = template.edge - rules.nm("pSD_c1")
     if outline_left < margin or outline_right > width - margin or return_x + half > width - template.edge:
         return None
-    return width, diode, iref_x, return_x
+    return width, ring_left, diode, iref_x, return_x
