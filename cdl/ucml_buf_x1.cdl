@@ -3,12 +3,14 @@
 * pair
 MA Y_N A TAIL VSS sg13_lv_nmos w=10u l=0.13u ng=4
 MAN Y A_N TAIL VSS sg13_lv_nmos w=10u l=0.13u ng=4
-* tail, four bias units
+* tail, six bias units
 MT1 TAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 MT2 TAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 MT3 TAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 MT4 TAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+MT5 TAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
+MT6 TAIL VBN VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 * loads
-XRY Y VDD VSS rppd w=0.8u l=6.8u
-XRYN Y_N VDD VSS rppd w=0.8u l=6.8u
+XRY Y VDD VSS rppd w=0.8u l=4.4u
+XRYN Y_N VDD VSS rppd w=0.8u l=4.4u
 .ENDS

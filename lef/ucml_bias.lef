@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 MACRO ucml_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 4.32 BY 26.88 ;
+  SIZE 41.28 BY 22.26 ;
   SYMMETRY X Y ;
   SITE ucml_site ;
   PIN IREF
@@ -14,7 +14,7 @@ MACRO ucml_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 2.06 6.535 2.26 8.78 ;
+        RECT 2.54 7.83 2.74 11.375 ;
     END
   END IREF
   PIN VBN
@@ -22,7 +22,7 @@ MACRO ucml_bias
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 7.04 4.32 7.24 ;
+        RECT 0 4.52 41.28 4.72 ;
     END
   END VBN
   PIN VDD
@@ -30,7 +30,7 @@ MACRO ucml_bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 22.585 4.32 26.88 ;
+        RECT 0 20.64 41.28 22.26 ;
     END
   END VDD
   PIN VSS
@@ -38,39 +38,91 @@ MACRO ucml_bias
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 4.32 4.295 ;
+        RECT 0 0 41.28 1.62 ;
     END
   END VSS
   OBS
     LAYER Metal1 ;
-      RECT 0.185 4.295 0.91 7.51 ;
-      RECT 1.135 4.295 1.425 6.775 ;
-      RECT 2.895 4.295 3.185 6.775 ;
-      RECT 3.41 4.295 4.135 7.51 ;
-      RECT 2.015 4.815 2.305 6.775 ;
-      RECT 2.495 6.98 2.785 6.995 ;
-      RECT 1.49 6.995 2.83 7.285 ;
-      RECT 2.495 7.285 2.785 7.3 ;
-      RECT 0.185 7.51 4.135 8.11 ;
-      RECT 2.015 8.62 2.305 8.65 ;
-      RECT 1.78 8.65 2.54 8.91 ;
-      RECT 2.015 8.91 2.305 8.94 ;
-      RECT 2.495 15.98 2.785 16.01 ;
-      RECT 1.78 16.01 2.785 16.27 ;
-      RECT 2.495 16.27 2.785 16.3 ;
+      RECT 0.185 1.62 0.785 4.99 ;
+      RECT 1.01 1.62 1.3 4.255 ;
+      RECT 2.77 1.62 3.06 4.255 ;
+      RECT 3.285 1.62 3.885 4.99 ;
+      RECT 4.255 1.62 4.855 15.22 ;
+      RECT 5.08 1.62 5.37 13.93 ;
+      RECT 6.46 1.62 6.75 13.93 ;
+      RECT 7.84 1.62 8.13 13.93 ;
+      RECT 9.22 1.62 9.51 13.93 ;
+      RECT 10.6 1.62 10.89 13.93 ;
+      RECT 11.98 1.62 12.27 13.93 ;
+      RECT 13.36 1.62 13.65 13.93 ;
+      RECT 14.74 1.62 15.03 13.93 ;
+      RECT 16.12 1.62 16.41 13.93 ;
+      RECT 17.5 1.62 17.79 13.93 ;
+      RECT 18.88 1.62 19.17 13.93 ;
+      RECT 20.26 1.62 20.55 13.93 ;
+      RECT 21.64 1.62 21.93 13.93 ;
+      RECT 23.02 1.62 23.31 13.93 ;
+      RECT 24.4 1.62 24.69 13.93 ;
+      RECT 25.78 1.62 26.07 13.93 ;
+      RECT 27.16 1.62 27.45 13.93 ;
+      RECT 28.54 1.62 28.83 13.93 ;
+      RECT 29.92 1.62 30.21 13.93 ;
+      RECT 31.3 1.62 31.59 13.93 ;
+      RECT 32.68 1.62 32.97 13.93 ;
+      RECT 34.06 1.62 34.35 13.93 ;
+      RECT 35.44 1.62 35.73 13.93 ;
+      RECT 36.82 1.62 37.11 13.93 ;
+      RECT 38.2 1.62 38.49 13.93 ;
+      RECT 39.58 1.62 39.87 13.93 ;
+      RECT 40.495 1.62 41.095 15.22 ;
+      RECT 1.89 2.295 2.18 4.255 ;
+      RECT 2.015 4.46 2.305 4.475 ;
+      RECT 1.365 4.475 2.705 4.765 ;
+      RECT 2.015 4.765 2.305 4.78 ;
+      RECT 0.185 4.99 3.885 5.59 ;
+      RECT 0.185 5.59 0.785 5.96 ;
+      RECT 0.185 5.96 3.885 6.56 ;
+      RECT 0.185 6.56 0.785 10.105 ;
+      RECT 3.285 6.56 3.885 10.105 ;
+      RECT 1.01 6.91 1.3 8.07 ;
+      RECT 1.52 6.91 1.81 8.07 ;
+      RECT 1.35 8.275 1.64 8.595 ;
+      RECT 0.185 10.105 3.885 10.705 ;
+      RECT 0.185 10.705 0.785 15.82 ;
+      RECT 2.495 11.215 2.785 11.245 ;
+      RECT 2.26 11.245 3.02 11.505 ;
+      RECT 2.495 11.505 2.785 11.535 ;
+      RECT 5.855 14.135 6.145 14.15 ;
+      RECT 5.435 14.15 39.515 14.44 ;
+      RECT 5.855 14.44 6.145 14.455 ;
+      RECT 4.255 15.22 41.095 15.82 ;
+      RECT 5.855 16.175 6.145 16.205 ;
+      RECT 2.26 16.205 6.145 16.465 ;
+      RECT 5.855 16.465 6.145 16.495 ;
     LAYER Metal2 ;
-      RECT 2.015 6.39 2.305 6.535 ;
-      RECT 2.015 6.535 2.06 6.68 ;
-      RECT 2.26 6.535 2.305 6.68 ;
-      RECT 2.495 6.89 2.785 7.39 ;
-      RECT 2.54 7.39 2.74 15.89 ;
-      RECT 2.015 8.53 2.06 8.78 ;
-      RECT 2.26 8.53 2.305 8.78 ;
-      RECT 2.015 8.78 2.305 9.03 ;
-      RECT 2.495 15.89 2.785 16.39 ;
+      RECT 1.01 3.87 2.18 4.16 ;
+      RECT 1.055 4.16 1.255 6.91 ;
+      RECT 2.015 4.37 2.305 4.87 ;
+      RECT 5.855 4.37 6.145 4.87 ;
+      RECT 5.9 4.87 6.1 14.045 ;
+      RECT 1.01 6.91 1.3 7.2 ;
+      RECT 1.52 7.685 2.785 7.83 ;
+      RECT 1.52 7.83 2.54 7.975 ;
+      RECT 2.74 7.83 2.785 7.975 ;
+      RECT 1.35 8.185 1.64 8.685 ;
+      RECT 1.395 8.685 1.595 21.2 ;
+      RECT 2.495 11.125 2.54 11.375 ;
+      RECT 2.74 11.125 2.785 11.375 ;
+      RECT 2.495 11.375 2.785 11.625 ;
+      RECT 5.855 14.045 6.145 14.545 ;
+      RECT 5.9 14.545 6.1 16.085 ;
+      RECT 5.855 16.085 6.145 16.585 ;
+      RECT 1.35 21.2 1.64 21.7 ;
     LAYER Metal3 ;
-      RECT 2.495 6.89 2.785 7.04 ;
-      RECT 2.495 7.24 2.785 7.39 ;
+      RECT 2.015 4.37 2.305 4.52 ;
+      RECT 5.855 4.37 6.145 4.52 ;
+      RECT 2.015 4.72 2.305 4.87 ;
+      RECT 5.855 4.72 6.145 4.87 ;
   END
 END ucml_bias
 

@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 MACRO ucml_buf_x1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 9.6 BY 26.88 ;
+  SIZE 12.96 BY 22.26 ;
   SYMMETRY X Y ;
   SITE ucml_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.5 17.225 3.7 17.935 ;
+        RECT 5.42 14.705 5.62 15.415 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.9 17.225 6.1 17.935 ;
+        RECT 7.34 14.705 7.54 15.415 ;
     END
   END A_N
   PIN VBN
@@ -30,7 +30,7 @@ MACRO ucml_buf_x1
     USE ANALOG ;
     PORT
       LAYER Metal3 ;
-        RECT 0 7.04 9.6 7.24 ;
+        RECT 0 4.52 12.96 4.72 ;
     END
   END VBN
   PIN VDD
@@ -38,7 +38,7 @@ MACRO ucml_buf_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 22.585 9.6 26.88 ;
+        RECT 0 20.64 12.96 22.26 ;
     END
   END VDD
   PIN VSS
@@ -46,7 +46,7 @@ MACRO ucml_buf_x1
     USE GROUND ;
     PORT
       LAYER Metal1 ;
-        RECT 0 0 9.6 4.295 ;
+        RECT 0 0 12.96 1.62 ;
     END
   END VSS
   PIN Y
@@ -54,7 +54,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 6.38 16.765 6.58 19.035 ;
+        RECT 8.3 14.245 8.5 16.815 ;
     END
   END Y
   PIN Y_N
@@ -62,85 +62,89 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 3.02 16.765 3.22 19.035 ;
+        RECT 4.46 14.245 4.66 16.815 ;
     END
   END Y_N
   OBS
     LAYER Metal1 ;
-      RECT 0.185 4.295 0.91 7.51 ;
-      RECT 1.135 4.295 1.425 6.775 ;
-      RECT 2.895 4.295 3.185 6.775 ;
-      RECT 4.655 4.295 4.945 6.775 ;
-      RECT 6.415 4.295 6.705 6.775 ;
-      RECT 8.175 4.295 8.465 6.775 ;
-      RECT 8.69 4.295 9.415 7.51 ;
-      RECT 2.015 4.815 2.305 6.775 ;
-      RECT 3.775 4.815 4.065 6.775 ;
-      RECT 5.535 4.815 5.825 6.775 ;
-      RECT 7.295 4.815 7.585 6.775 ;
-      RECT 1.49 6.98 1.78 6.995 ;
-      RECT 7.82 6.98 8.11 6.995 ;
-      RECT 1.49 6.995 8.11 7.285 ;
-      RECT 1.49 7.285 1.78 7.3 ;
-      RECT 7.82 7.285 8.11 7.3 ;
-      RECT 0.185 7.51 9.415 8.11 ;
-      RECT 0.185 8.11 0.785 13.595 ;
-      RECT 8.815 8.11 9.415 13.595 ;
-      RECT 0.185 13.595 9.415 14.195 ;
-      RECT 0.185 14.195 0.91 17.74 ;
-      RECT 8.69 14.195 9.415 17.74 ;
-      RECT 2.185 14.545 2.475 17.005 ;
-      RECT 2.695 14.545 2.985 17.005 ;
-      RECT 3.205 14.545 3.495 17.005 ;
-      RECT 3.715 14.545 4.005 17.005 ;
-      RECT 4.225 14.545 4.515 17.005 ;
-      RECT 5.085 14.545 5.375 17.005 ;
-      RECT 5.595 14.545 5.885 17.005 ;
-      RECT 6.105 14.545 6.395 17.005 ;
-      RECT 6.615 14.545 6.905 17.005 ;
-      RECT 7.125 14.545 7.415 17.005 ;
-      RECT 3.455 17.21 3.745 17.225 ;
-      RECT 5.855 17.21 6.145 17.225 ;
-      RECT 2.54 17.225 4.16 17.515 ;
-      RECT 5.44 17.225 7.06 17.515 ;
-      RECT 3.455 17.515 3.745 17.53 ;
-      RECT 5.855 17.515 6.145 17.53 ;
-      RECT 0.185 17.74 9.415 18.34 ;
-      RECT 2.975 18.875 3.265 18.905 ;
-      RECT 6.335 18.875 6.625 18.905 ;
-      RECT 2.74 18.905 3.5 19.165 ;
-      RECT 6.1 18.905 6.86 19.165 ;
-      RECT 2.975 19.165 3.265 19.195 ;
-      RECT 6.335 19.165 6.625 19.195 ;
+      RECT 0.185 1.62 0.83 4.99 ;
+      RECT 1.055 1.62 1.345 4.255 ;
+      RECT 2.815 1.62 3.105 4.255 ;
+      RECT 4.575 1.62 4.865 4.255 ;
+      RECT 6.335 1.62 6.625 4.255 ;
+      RECT 8.095 1.62 8.385 4.255 ;
+      RECT 9.855 1.62 10.145 4.255 ;
+      RECT 11.615 1.62 11.905 4.255 ;
+      RECT 12.13 1.62 12.775 4.99 ;
+      RECT 1.935 2.295 2.225 4.255 ;
+      RECT 3.695 2.295 3.985 4.255 ;
+      RECT 5.455 2.295 5.745 4.255 ;
+      RECT 7.215 2.295 7.505 4.255 ;
+      RECT 8.975 2.295 9.265 4.255 ;
+      RECT 10.735 2.295 11.025 4.255 ;
+      RECT 1.41 4.46 1.7 4.475 ;
+      RECT 11.26 4.46 11.55 4.475 ;
+      RECT 1.41 4.475 11.55 4.765 ;
+      RECT 1.41 4.765 1.7 4.78 ;
+      RECT 11.26 4.765 11.55 4.78 ;
+      RECT 0.185 4.99 12.775 5.59 ;
+      RECT 0.185 5.59 0.785 11.075 ;
+      RECT 12.175 5.59 12.775 11.075 ;
+      RECT 0.185 11.075 12.775 11.675 ;
+      RECT 0.185 11.675 0.83 15.22 ;
+      RECT 12.13 11.675 12.775 15.22 ;
+      RECT 3.865 12.025 4.155 14.485 ;
+      RECT 4.375 12.025 4.665 14.485 ;
+      RECT 4.885 12.025 5.175 14.485 ;
+      RECT 5.395 12.025 5.685 14.485 ;
+      RECT 5.905 12.025 6.195 14.485 ;
+      RECT 6.765 12.025 7.055 14.485 ;
+      RECT 7.275 12.025 7.565 14.485 ;
+      RECT 7.785 12.025 8.075 14.485 ;
+      RECT 8.295 12.025 8.585 14.485 ;
+      RECT 8.805 12.025 9.095 14.485 ;
+      RECT 5.375 14.69 5.665 14.705 ;
+      RECT 7.295 14.69 7.585 14.705 ;
+      RECT 4.22 14.705 5.84 14.995 ;
+      RECT 7.12 14.705 8.74 14.995 ;
+      RECT 5.375 14.995 5.665 15.01 ;
+      RECT 7.295 14.995 7.585 15.01 ;
+      RECT 0.185 15.22 12.775 15.82 ;
+      RECT 4.415 16.655 4.705 16.685 ;
+      RECT 8.255 16.655 8.545 16.685 ;
+      RECT 4.18 16.685 4.94 16.945 ;
+      RECT 8.02 16.685 8.78 16.945 ;
+      RECT 4.415 16.945 4.705 16.975 ;
+      RECT 8.255 16.945 8.545 16.975 ;
     LAYER Metal2 ;
-      RECT 2.015 6.39 7.585 6.68 ;
-      RECT 4.46 6.68 4.66 14.545 ;
-      RECT 1.49 6.89 1.78 7.39 ;
-      RECT 7.82 6.89 8.11 7.39 ;
-      RECT 2.185 14.545 7.415 14.835 ;
-      RECT 2.695 16.62 4.005 16.765 ;
-      RECT 5.595 16.62 6.905 16.765 ;
-      RECT 2.695 16.765 3.02 16.91 ;
-      RECT 3.22 16.765 4.005 16.91 ;
-      RECT 5.595 16.765 6.38 16.91 ;
-      RECT 6.58 16.765 6.905 16.91 ;
-      RECT 3.455 17.12 3.745 17.225 ;
-      RECT 5.855 17.12 6.145 17.225 ;
-      RECT 3.455 17.225 3.5 17.62 ;
-      RECT 3.7 17.225 3.745 17.62 ;
-      RECT 5.855 17.225 5.9 17.62 ;
-      RECT 6.1 17.225 6.145 17.62 ;
-      RECT 2.975 18.785 3.02 19.035 ;
-      RECT 3.22 18.785 3.265 19.035 ;
-      RECT 6.335 18.785 6.38 19.035 ;
-      RECT 6.58 18.785 6.625 19.035 ;
-      RECT 2.975 19.035 3.265 19.285 ;
-      RECT 6.335 19.035 6.625 19.285 ;
+      RECT 1.935 3.87 11.025 4.16 ;
+      RECT 6.38 4.16 6.58 12.025 ;
+      RECT 1.41 4.37 1.7 4.87 ;
+      RECT 11.26 4.37 11.55 4.87 ;
+      RECT 3.865 12.025 9.095 12.315 ;
+      RECT 4.375 14.1 5.685 14.245 ;
+      RECT 7.275 14.1 8.585 14.245 ;
+      RECT 4.375 14.245 4.46 14.39 ;
+      RECT 4.66 14.245 5.685 14.39 ;
+      RECT 7.275 14.245 8.3 14.39 ;
+      RECT 8.5 14.245 8.585 14.39 ;
+      RECT 5.375 14.6 5.665 14.705 ;
+      RECT 7.295 14.6 7.585 14.705 ;
+      RECT 5.375 14.705 5.42 15.1 ;
+      RECT 5.62 14.705 5.665 15.1 ;
+      RECT 7.295 14.705 7.34 15.1 ;
+      RECT 7.54 14.705 7.585 15.1 ;
+      RECT 4.415 16.565 4.46 16.815 ;
+      RECT 4.66 16.565 4.705 16.815 ;
+      RECT 8.255 16.565 8.3 16.815 ;
+      RECT 8.5 16.565 8.545 16.815 ;
+      RECT 4.415 16.815 4.705 17.065 ;
+      RECT 8.255 16.815 8.545 17.065 ;
     LAYER Metal3 ;
-      RECT 1.49 6.89 1.78 7.04 ;
-      RECT 7.82 6.89 8.11 7.04 ;
-      RECT 1.49 7.24 1.78 7.39 ;
-      RECT 7.82 7.24 8.11 7.39 ;
+      RECT 1.41 4.37 1.7 4.52 ;
+      RECT 11.26 4.37 11.55 4.52 ;
+      RECT 1.41 4.72 1.7 4.87 ;
+      RECT 11.26 4.72 11.55 4.87 ;
   END
 END ucml_buf_x1
 

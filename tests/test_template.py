@@ -1,7 +1,7 @@
 # Template and drawing tests
 import pytest
 
-from ucml import sizing
+from ucml import floorplan, sizing
 from ucml.cells import CELLS
 from ucml.draw import Canvas, Mos, pad_rise, pad_size
 from ucml.rules import Rules
@@ -23,11 +23,11 @@ def test_site_and_tracks_follow_kit_pitches(rules):
 
 
 def test_rail_width_by_hand(rules):
-    # 2.65 mA spread along 120 um of Metal1 fed from one end, 5 mV allowed
+    # 4 mA spread along 120 um of Metal1 fed from both ends, 5 mV allowed at the middle
     sheet = rules.sheet_resistance("Metal1")
     width = rail_width(rules)
-    drop = 2.65e-3 * sheet * 120e-6 / (2 * width * 1e-9)
-    narrower = 2.65e-3 * sheet * 120e-6 / (2 * (width - rules.grid) * 1e-9)
+    drop = 4e-3 * sheet * 120e-6 / (8 * width * 1e-9)
+    narrower = 4e-3 * sheet * 120e-6 / (8 * (width - rules.grid) * 1e-9)
     print(f"rail {width} nm, drop {drop * 1e3:.3f} mV")
     assert drop <= 5e-3 < narrower
 
@@ -63,9 +63,15 @@ def test_cells_on_grid(rules, name):
             assert all(value % grid == 0 for value in (box.left, box.bottom, box.right, box.top)), (name, box)
 
 
-def test_bias_resistor_too_wide(rules, monkeypatch):
-    monkeypatch.setitem(sizing.SIZES["ucml_bias"], "gate_resistor", {"width": 100000, "length": 6800})
-    with pytest.raises(ValueError, match="does not fit"):
+def test_bias_filter_too_tall(rules, monkeypatch):
+    monkeypatch.setitem(sizing.SIZES["ucml_bias"], "filter", {"fingers": 2, "finger_width": 20000, "length": 1000})
+    with pytest.raises(ValueError, match="do not fit"):
+        CELLS["ucml_bias"](rules)
+
+
+def test_bias_replica_too_wide(rules, monkeypatch):
+    monkeypatch.setitem(sizing.SIZES["ucml_bias"], "replica", {"fingers": 1, "finger_width": 9000, "length": 130})
+    with pytest.raises(ValueError, match="lower band"):
         CELLS["ucml_bias"](rules)
 
 
@@ -73,3 +79,28 @@ def test_bias_resistor_too_long(rules, monkeypatch):
     monkeypatch.setitem(sizing.SIZES["ucml_bias"], "gate_resistor", {"width": 800, "length": 40000})
     with pytest.raises(ValueError, match="VDD rail"):
         CELLS["ucml_bias"](rules)
+
+
+@pytest.mark.parametrize("name", sorted(floorplan.PLANNED))
+def test_floorplan_bands_fit(rules, name):
+    template = Template(rules)
+    bands, width = floorplan.plan(template, name)
+    print(f"{name}: {width} nm wide, {template.height} nm high")
+    bottoms = [band[3][0] for band in bands]
+    assert bottoms == sorted(bottoms)
+    assert bands[-1][3][1] < template.height
+    assert all(band[2] <= width for band in bands)
+    assert width - template.site_width < max(band[2] for band in bands)
+
+
+def test_floorplan_follows_a_wider_pair(rules, monkeypatch):
+    wide = dict(sizing.PLANNED["ucml_mux2"], data={"fingers": 16, "finger_width": 2500, "length": 130})
+    template = Template(rules)
+    _, width = floorplan.plan(template, "ucml_mux2")
+    monkeypatch.setitem(sizing.PLANNED, "ucml_mux2", wide)
+    _, wider = floorplan.plan(template, "ucml_mux2")
+    assert wider > width
+
+
+def test_floorplan_unknown_cell():
+    assert floorplan.main(["nocell"]) == 2

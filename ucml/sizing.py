@@ -5,16 +5,40 @@ TAIL_UNIT = {"fingers": 2, "finger_width": 2000, "length": 500}
 SIZES = {
     "ucml_bias": {
         "diode_units": 1,
-        "gate_resistor": {"width": 800, "length": 6800},
+        "replica": {"fingers": 1, "finger_width": 1200, "length": 130},
+        "gate_resistor": {"width": 800, "length": 4400},
+        "filter": {"fingers": 25, "finger_width": 12000, "length": 1000},
     },
     "ucml_buf_x1": {
-        "tail_units": 4,
+        "tail_units": 6,
         "pair": {"fingers": 4, "finger_width": 2500, "length": 130},
-        "load": {"width": 800, "length": 6800},
+        "load": {"width": 800, "length": 4400},
     },
 }
 
 
-# Largest value of a part over the cells that have it
-def largest(part, key):
-    return max(size[part][key] for size in SIZES.values() if part in size)
+# Two-level cells, sized ahead of their layout so that the template bands hold them
+PLANNED = {
+    "ucml_latch": {
+        "tail_units": 6,
+        "clock": {"fingers": 4, "finger_width": 2500, "length": 130},
+        "data": {"fingers": 8, "finger_width": 2500, "length": 130},
+        "hold": {"fingers": 8, "finger_width": 2500, "length": 130},
+        "load": {"width": 800, "length": 4400},
+    },
+    "ucml_mux2": {
+        "tail_units": 6,
+        "select": {"fingers": 4, "finger_width": 2500, "length": 130},
+        "data": {"fingers": 8, "finger_width": 2500, "length": 130},
+        "load": {"width": 800, "length": 4400},
+    },
+}
+
+PAIRS = ("pair", "clock", "select", "data", "hold")
+
+
+# Largest value of a part over every drawn and planned cell that has it
+def largest(parts, key):
+    parts = (parts,) if isinstance(parts, str) else parts
+    sizes = list(SIZES.values()) + list(PLANNED.values())
+    return max(size[part][key] for size in sizes for part in parts if part in size)

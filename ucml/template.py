@@ -3,17 +3,18 @@ import klayout.db as db
 
 from .draw import Canvas, Mos, mos_span, pad_size, ring, rppd_ends, via_pad
 from .rules import nm, snap_up
-from .sizing import TAIL_UNIT, largest
+from .sizing import PAIRS, TAIL_UNIT, largest
 
 # Slice that sets the rail width: current, rail length and allowed VSS drop
-SLICE_CURRENT_A = 2.65e-3
+SLICE_CURRENT_A = 4.0e-3
 SLICE_LENGTH_UM = 120.0
 SLICE_DROP_V = 5e-3
 
 
+# Rails fed at both ends of a slice: a current spread evenly along them drops I x R / 8 at the middle
 def rail_width(rules):
     sheet = rules.sheet_resistance("Metal1")
-    width_um = SLICE_CURRENT_A * sheet * SLICE_LENGTH_UM / (2 * SLICE_DROP_V)
+    width_um = SLICE_CURRENT_A * sheet * SLICE_LENGTH_UM / (8 * SLICE_DROP_V)
     return rules.snap_up(nm(width_um))
 
 
@@ -51,7 +52,7 @@ class Template:
                           self.tail_y + probe["top"] + self.inner_top_m1 + self.ring_width)
 
         # Lower and upper pair bands, as high as the widest pair finger
-        pair = _probe_mos(rules, largest("pair", "finger_width"), largest("pair", "length"))
+        pair = _probe_mos(rules, largest(PAIRS, "finger_width"), largest(PAIRS, "length"))
         bottom = self.tail_ring[1] + self.ring_gap
         self.lower_ring = (bottom, bottom + 2 * self.ring_width + self.inner_bottom + pair["top"] + self.inner_top_m1)
         self.lower_y = bottom + self.ring_width + self.inner_bottom
@@ -119,6 +120,11 @@ class Template:
     def bias_tap(self, canvas, x):
         via_pad(canvas, "Metal1", "Via1", "Metal2", x, self.bias_y)
         via_pad(canvas, "Metal2", "Via2", "Metal3", x, self.bias_y)
+
+
+# Metal2 column onto the bias track, with no Metal1 below
+def track_tap(canvas, x, y):
+    via_pad(canvas, "Metal2", "Via2", "Metal3", x, y)
 
 
 def _probe_mos(rules, finger_width, length):
