@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 MACRO ucml_bias
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 41.28 BY 22.26 ;
+  SIZE 41.28 BY 23.1 ;
   SYMMETRY X Y ;
   SITE ucml_site ;
   PIN IREF
@@ -14,7 +14,7 @@ MACRO ucml_bias
     USE ANALOG ;
     PORT
       LAYER Metal2 ;
-        RECT 2.54 7.83 2.74 11.375 ;
+        RECT 2.54 7.83 2.74 11.875 ;
     END
   END IREF
   PIN VBN
@@ -30,7 +30,7 @@ MACRO ucml_bias
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 20.64 41.28 22.26 ;
+        RECT 0 21.48 41.28 23.1 ;
     END
   END VDD
   PIN VSS
@@ -47,7 +47,7 @@ MACRO ucml_bias
       RECT 1.01 1.62 1.3 4.255 ;
       RECT 2.77 1.62 3.06 4.255 ;
       RECT 3.285 1.62 3.885 4.99 ;
-      RECT 4.255 1.62 4.855 15.22 ;
+      RECT 4.255 1.62 4.855 16.22 ;
       RECT 5.08 1.62 5.37 13.93 ;
       RECT 6.46 1.62 6.75 13.93 ;
       RECT 7.84 1.62 8.13 13.93 ;
@@ -74,7 +74,7 @@ MACRO ucml_bias
       RECT 36.82 1.62 37.11 13.93 ;
       RECT 38.2 1.62 38.49 13.93 ;
       RECT 39.58 1.62 39.87 13.93 ;
-      RECT 40.495 1.62 41.095 15.22 ;
+      RECT 40.495 1.62 41.095 16.22 ;
       RECT 1.89 2.295 2.18 4.255 ;
       RECT 2.015 4.46 2.305 4.475 ;
       RECT 1.365 4.475 2.705 4.765 ;
@@ -82,23 +82,23 @@ MACRO ucml_bias
       RECT 0.185 4.99 3.885 5.59 ;
       RECT 0.185 5.59 0.785 5.96 ;
       RECT 0.185 5.96 3.885 6.56 ;
-      RECT 0.185 6.56 0.785 10.105 ;
-      RECT 3.285 6.56 3.885 10.105 ;
+      RECT 0.185 6.56 0.785 10.605 ;
+      RECT 3.285 6.56 3.885 10.605 ;
       RECT 1.01 6.91 1.3 8.07 ;
       RECT 1.52 6.91 1.81 8.07 ;
       RECT 1.35 8.275 1.64 8.595 ;
-      RECT 0.185 10.105 3.885 10.705 ;
-      RECT 0.185 10.705 0.785 15.82 ;
-      RECT 2.495 11.215 2.785 11.245 ;
-      RECT 2.26 11.245 3.02 11.505 ;
-      RECT 2.495 11.505 2.785 11.535 ;
+      RECT 0.185 10.605 3.885 11.205 ;
+      RECT 0.185 11.205 0.785 16.82 ;
+      RECT 2.495 11.715 2.785 11.745 ;
+      RECT 2.26 11.745 3.02 12.005 ;
+      RECT 2.495 12.005 2.785 12.035 ;
       RECT 5.855 14.135 6.145 14.15 ;
       RECT 5.435 14.15 39.515 14.44 ;
       RECT 5.855 14.44 6.145 14.455 ;
-      RECT 4.255 15.22 41.095 15.82 ;
-      RECT 5.855 16.175 6.145 16.205 ;
-      RECT 2.26 16.205 6.145 16.465 ;
-      RECT 5.855 16.465 6.145 16.495 ;
+      RECT 4.255 16.22 41.095 16.705 ;
+      RECT 2.26 16.705 41.095 16.82 ;
+      RECT 2.26 16.82 6.145 16.965 ;
+      RECT 5.855 16.965 6.145 16.995 ;
     LAYER Metal2 ;
       RECT 1.01 3.87 2.18 4.16 ;
       RECT 1.055 4.16 1.255 6.91 ;
@@ -110,14 +110,14 @@ MACRO ucml_bias
       RECT 1.52 7.83 2.54 7.975 ;
       RECT 2.74 7.83 2.785 7.975 ;
       RECT 1.35 8.185 1.64 8.685 ;
-      RECT 1.395 8.685 1.595 21.2 ;
-      RECT 2.495 11.125 2.54 11.375 ;
-      RECT 2.74 11.125 2.785 11.375 ;
-      RECT 2.495 11.375 2.785 11.625 ;
+      RECT 1.395 8.685 1.595 22.04 ;
+      RECT 2.495 11.625 2.54 11.875 ;
+      RECT 2.74 11.625 2.785 11.875 ;
+      RECT 2.495 11.875 2.785 12.125 ;
       RECT 5.855 14.045 6.145 14.545 ;
-      RECT 5.9 14.545 6.1 16.085 ;
-      RECT 5.855 16.085 6.145 16.585 ;
-      RECT 1.35 21.2 1.64 21.7 ;
+      RECT 5.9 14.545 6.1 16.585 ;
+      RECT 5.855 16.585 6.145 17.085 ;
+      RECT 1.35 22.04 1.64 22.54 ;
     LAYER Metal3 ;
       RECT 2.015 4.37 2.305 4.52 ;
       RECT 5.855 4.37 6.145 4.52 ;

@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 MACRO ucml_buf_x1
   CLASS BLOCK ;
   ORIGIN 0 0 ;
-  SIZE 12.96 BY 22.26 ;
+  SIZE 12.96 BY 23.1 ;
   SYMMETRY X Y ;
   SITE ucml_site ;
   PIN A
@@ -14,7 +14,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 5.42 14.705 5.62 15.415 ;
+        RECT 5.42 15.705 5.62 16.415 ;
     END
   END A
   PIN A_N
@@ -22,7 +22,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 7.34 14.705 7.54 15.415 ;
+        RECT 7.34 15.705 7.54 16.415 ;
     END
   END A_N
   PIN VBN
@@ -38,7 +38,7 @@ MACRO ucml_buf_x1
     USE POWER ;
     PORT
       LAYER Metal1 ;
-        RECT 0 20.64 12.96 22.26 ;
+        RECT 0 21.48 12.96 23.1 ;
     END
   END VDD
   PIN VSS
@@ -54,7 +54,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 8.3 14.245 8.5 16.815 ;
+        RECT 8.3 15.245 8.5 17.655 ;
     END
   END Y
   PIN Y_N
@@ -62,7 +62,7 @@ MACRO ucml_buf_x1
     USE SIGNAL ;
     PORT
       LAYER Metal2 ;
-        RECT 4.46 14.245 4.66 16.815 ;
+        RECT 4.46 15.245 4.66 17.655 ;
     END
   END Y_N
   OBS
@@ -88,58 +88,58 @@ MACRO ucml_buf_x1
       RECT 1.41 4.765 1.7 4.78 ;
       RECT 11.26 4.765 11.55 4.78 ;
       RECT 0.185 4.99 12.775 5.59 ;
-      RECT 0.185 5.59 0.785 11.075 ;
-      RECT 12.175 5.59 12.775 11.075 ;
-      RECT 0.185 11.075 12.775 11.675 ;
-      RECT 0.185 11.675 0.83 15.22 ;
-      RECT 12.13 11.675 12.775 15.22 ;
-      RECT 3.865 12.025 4.155 14.485 ;
-      RECT 4.375 12.025 4.665 14.485 ;
-      RECT 4.885 12.025 5.175 14.485 ;
-      RECT 5.395 12.025 5.685 14.485 ;
-      RECT 5.905 12.025 6.195 14.485 ;
-      RECT 6.765 12.025 7.055 14.485 ;
-      RECT 7.275 12.025 7.565 14.485 ;
-      RECT 7.785 12.025 8.075 14.485 ;
-      RECT 8.295 12.025 8.585 14.485 ;
-      RECT 8.805 12.025 9.095 14.485 ;
-      RECT 5.375 14.69 5.665 14.705 ;
-      RECT 7.295 14.69 7.585 14.705 ;
-      RECT 4.22 14.705 5.84 14.995 ;
-      RECT 7.12 14.705 8.74 14.995 ;
-      RECT 5.375 14.995 5.665 15.01 ;
-      RECT 7.295 14.995 7.585 15.01 ;
-      RECT 0.185 15.22 12.775 15.82 ;
-      RECT 4.415 16.655 4.705 16.685 ;
-      RECT 8.255 16.655 8.545 16.685 ;
-      RECT 4.18 16.685 4.94 16.945 ;
-      RECT 8.02 16.685 8.78 16.945 ;
-      RECT 4.415 16.945 4.705 16.975 ;
-      RECT 8.255 16.945 8.545 16.975 ;
+      RECT 0.185 5.59 0.785 11.575 ;
+      RECT 12.175 5.59 12.775 11.575 ;
+      RECT 0.185 11.575 12.775 12.175 ;
+      RECT 0.185 12.175 0.83 16.22 ;
+      RECT 12.13 12.175 12.775 16.22 ;
+      RECT 3.865 12.525 4.155 15.485 ;
+      RECT 4.375 12.525 4.665 15.485 ;
+      RECT 4.885 12.525 5.175 15.485 ;
+      RECT 5.395 12.525 5.685 15.485 ;
+      RECT 5.905 12.525 6.195 15.485 ;
+      RECT 6.765 12.525 7.055 15.485 ;
+      RECT 7.275 12.525 7.565 15.485 ;
+      RECT 7.785 12.525 8.075 15.485 ;
+      RECT 8.295 12.525 8.585 15.485 ;
+      RECT 8.805 12.525 9.095 15.485 ;
+      RECT 5.375 15.69 5.665 15.705 ;
+      RECT 7.295 15.69 7.585 15.705 ;
+      RECT 4.22 15.705 5.84 15.995 ;
+      RECT 7.12 15.705 8.74 15.995 ;
+      RECT 5.375 15.995 5.665 16.01 ;
+      RECT 7.295 15.995 7.585 16.01 ;
+      RECT 0.185 16.22 12.775 16.82 ;
+      RECT 4.415 17.495 4.705 17.525 ;
+      RECT 8.255 17.495 8.545 17.525 ;
+      RECT 4.18 17.525 4.94 17.785 ;
+      RECT 8.02 17.525 8.78 17.785 ;
+      RECT 4.415 17.785 4.705 17.815 ;
+      RECT 8.255 17.785 8.545 17.815 ;
     LAYER Metal2 ;
       RECT 1.935 3.87 11.025 4.16 ;
-      RECT 6.38 4.16 6.58 12.025 ;
+      RECT 6.38 4.16 6.58 12.525 ;
       RECT 1.41 4.37 1.7 4.87 ;
       RECT 11.26 4.37 11.55 4.87 ;
-      RECT 3.865 12.025 9.095 12.315 ;
-      RECT 4.375 14.1 5.685 14.245 ;
-      RECT 7.275 14.1 8.585 14.245 ;
-      RECT 4.375 14.245 4.46 14.39 ;
-      RECT 4.66 14.245 5.685 14.39 ;
-      RECT 7.275 14.245 8.3 14.39 ;
-      RECT 8.5 14.245 8.585 14.39 ;
-      RECT 5.375 14.6 5.665 14.705 ;
-      RECT 7.295 14.6 7.585 14.705 ;
-      RECT 5.375 14.705 5.42 15.1 ;
-      RECT 5.62 14.705 5.665 15.1 ;
-      RECT 7.295 14.705 7.34 15.1 ;
-      RECT 7.54 14.705 7.585 15.1 ;
-      RECT 4.415 16.565 4.46 16.815 ;
-      RECT 4.66 16.565 4.705 16.815 ;
-      RECT 8.255 16.565 8.3 16.815 ;
-      RECT 8.5 16.565 8.545 16.815 ;
-      RECT 4.415 16.815 4.705 17.065 ;
-      RECT 8.255 16.815 8.545 17.065 ;
+      RECT 3.865 12.525 9.095 12.815 ;
+      RECT 4.375 15.1 5.685 15.245 ;
+      RECT 7.275 15.1 8.585 15.245 ;
+      RECT 4.375 15.245 4.46 15.39 ;
+      RECT 4.66 15.245 5.685 15.39 ;
+      RECT 7.275 15.245 8.3 15.39 ;
+      RECT 8.5 15.245 8.585 15.39 ;
+      RECT 5.375 15.6 5.665 15.705 ;
+      RECT 7.295 15.6 7.585 15.705 ;
+      RECT 5.375 15.705 5.42 16.1 ;
+      RECT 5.62 15.705 5.665 16.1 ;
+      RECT 7.295 15.705 7.34 16.1 ;
+      RECT 7.54 15.705 7.585 16.1 ;
+      RECT 4.415 17.405 4.46 17.655 ;
+      RECT 4.66 17.405 4.705 17.655 ;
+      RECT 8.255 17.405 8.3 17.655 ;
+      RECT 8.5 17.405 8.545 17.655 ;
+      RECT 4.415 17.655 4.705 17.905 ;
+      RECT 8.255 17.655 8.545 17.905 ;
     LAYER Metal3 ;
       RECT 1.41 4.37 1.7 4.52 ;
       RECT 11.26 4.37 11.55 4.52 ;

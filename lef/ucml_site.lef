@@ -6,7 +6,7 @@ DIVIDERCHAR "/" ;
 SITE ucml_site
   CLASS CORE ;
   SYMMETRY Y ;
-  SIZE 0.48 BY 22.26 ;
+  SIZE 0.48 BY 23.1 ;
 END ucml_site
 
 END LIBRARY

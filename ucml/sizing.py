@@ -11,7 +11,7 @@ SIZES = {
     },
     "ucml_buf_x1": {
         "tail_units": 6,
-        "pair": {"fingers": 4, "finger_width": 2500, "length": 130},
+        "pair": {"fingers": 4, "finger_width": 3000, "length": 130},
         "load": {"width": 800, "length": 4400},
     },
 }
@@ -21,15 +21,15 @@ SIZES = {
 PLANNED = {
     "ucml_latch": {
         "tail_units": 6,
-        "clock": {"fingers": 4, "finger_width": 2500, "length": 130},
-        "data": {"fingers": 8, "finger_width": 2500, "length": 130},
+        "clock": {"fingers": 6, "finger_width": 2500, "length": 130},
+        "data": {"fingers": 6, "finger_width": 2500, "length": 130},
         "hold": {"fingers": 8, "finger_width": 2500, "length": 130},
         "load": {"width": 800, "length": 4400},
     },
     "ucml_mux2": {
         "tail_units": 6,
-        "select": {"fingers": 4, "finger_width": 2500, "length": 130},
-        "data": {"fingers": 8, "finger_width": 2500, "length": 130},
+        "select": {"fingers": 10, "finger_width": 3000, "length": 130},
+        "data": {"fingers": 10, "finger_width": 3000, "length": 130},
         "load": {"width": 800, "length": 4400},
     },
 }
