@@ -95,10 +95,10 @@ MACRO ucml_bias
       RECT 5.855 14.135 6.145 14.15 ;
       RECT 5.435 14.15 39.515 14.44 ;
       RECT 5.855 14.44 6.145 14.455 ;
-      RECT 4.255 16.22 41.095 16.705 ;
-      RECT 2.26 16.705 41.095 16.82 ;
-      RECT 2.26 16.82 6.145 16.965 ;
-      RECT 5.855 16.965 6.145 16.995 ;
+      RECT 4.255 16.22 41.095 16.82 ;
+      RECT 2.495 16.675 2.785 16.705 ;
+      RECT 2.26 16.705 3.02 16.965 ;
+      RECT 2.495 16.965 2.785 16.995 ;
     LAYER Metal2 ;
       RECT 1.01 3.87 2.18 4.16 ;
       RECT 1.055 4.16 1.255 6.91 ;
@@ -115,8 +115,10 @@ MACRO ucml_bias
       RECT 2.74 11.625 2.785 11.875 ;
       RECT 2.495 11.875 2.785 12.125 ;
       RECT 5.855 14.045 6.145 14.545 ;
-      RECT 5.9 14.545 6.1 16.585 ;
-      RECT 5.855 16.585 6.145 17.085 ;
+      RECT 5.9 14.545 6.1 16.735 ;
+      RECT 2.495 16.585 2.785 16.735 ;
+      RECT 2.495 16.735 6.1 16.935 ;
+      RECT 2.495 16.935 2.785 17.085 ;
       RECT 1.35 22.04 1.64 22.54 ;
     LAYER Metal3 ;
       RECT 2.015 4.37 2.305 4.52 ;

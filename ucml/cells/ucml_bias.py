@@ -71,11 +71,11 @@ def draw(rules, layout=None, name="ucml_bias"):
     for x in cap.stripes:
         canvas.box("Metal1", x - half, template.rail - half, x + half, cap.stripe_bottom)
 
-    # Resistor head over to a VBN column on the filter gate, down to the bias track
+    # Resistor head over to a VBN column on the filter gate and down to the bias track
     vbn_x = template.tracks(cap.gate_bar.left + half, cap.gate_bar.right - half)[0]
     high = bar.heads[1].center().y
-    via_pad(canvas, "Metal1", "Via1", "Metal2", vbn_x, high)
-    canvas.box("Metal1", bar.heads[1].left, bar.heads[1].bottom, vbn_x + half, bar.heads[1].top)
+    via_pad(canvas, "Metal1", "Via1", "Metal2", iref_x, high)
+    canvas.box("Metal2", iref_x - half, high - wire // 2, vbn_x + wire // 2, high + wire // 2)
     via_pad(canvas, "Metal1", "Via1", "Metal2", vbn_x, (cap.strap[0] + cap.strap[1]) // 2)
     vertical(canvas, vbn_x, template.bias_y, high, wire)
     track_tap(canvas, vbn_x, template.bias_y)
