@@ -6,6 +6,9 @@ vssd VSSD 0 0
 iref VDD IREF 50u
 xbias IREF VBN VDD VSS ucml_bias
 
+* Start the operating point near the bias. With an ideal reference source the bias loop has no other DC path, and the search can diverge.
+.nodeset v(VBN)=0.5 v(IREF)=0.5
+
 * inputs at the legal levels, one state for 2 ns each
 va A 0 pulse({vdd - level_low} {vdd - level_high} 1n {tedge} {tedge} {2n - tedge} 4n)
 van A_N 0 pulse({vdd - level_high} {vdd - level_low} 1n {tedge} {tedge} {2n - tedge} 4n)

@@ -6,6 +6,9 @@ vssd VSSD 0 0
 iref VDD IREF 50u
 xbias IREF VBN VDD VSS ucml_bias
 
+* Start the operating point near the bias. With an ideal reference source the bias loop has no other DC path, and the search can diverge.
+.nodeset v(VBN)=0.5 v(IREF)=0.5
+
 * one buffer at the legal levels, its tail on its own VSS source
 vin A 0 {vdd - level_high}
 vinn A_N 0 {vdd - level_low}
