@@ -25,12 +25,13 @@ let itail = i(vssd) * 1e6
 echo "vbn = $&vbn"
 echo "itail_ua = $&itail"
 
-* tail current with its VSS 5 mV above the bias cell's
+* tail current with its VSS 5 mV above the bias cell's, the drop budget at the middle of a slice
 alter vssd dc = 0.005
 op
 let shifted = i(vssd) * 1e6
 let gm_id = (op1.itail - shifted) / op1.itail / 0.005
 echo "tail_gm_id = $&gm_id"
+echo "far_itail_ua = $&shifted"
 alter vssd dc = 0
 
 * buffer differential through both strikes
