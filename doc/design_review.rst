@@ -29,10 +29,9 @@ against the end of a CI log.
        330 uA of R21.
      - Signoff ``logic`` of ucml_buf_x1 with the bias fixture, the bias bench,
        and the swing and tail-current rows.
-     - partly covered: ``logic`` passes at all three corners and the bias
-       bench runs now. Open: ``bias_tail_current`` and the buf_x1 bench wait
-       for the template step, and the swing and tail rows of the other cells
-       for their benches.
+     - partly covered: ``logic``, the bias bench with ``bias_tail_current``
+       and the buf_x1 bench pass at all three corners. Open: the swing and
+       tail rows of the other cells, with their benches.
    * - R2
      - A two-level latch with 6 to 10 um upper pairs and no level shift flips
        or holds only 58 to 130 mV at the slow corner. The mux swing ratio
@@ -43,8 +42,10 @@ against the end of a CI log.
        in-cell clock preamplifier is the fallback.
      - The ``latch_held`` row, the swing-ratio rows of ucml_latch and
        ucml_mux2, and the latch feedback fault.
-     - open: the template step for the sizes, then ucml_latch and ucml_mux2
-       in the step after the template.
+     - open: the template step chose the sizes on schematic benches (latch
+       held 404 to 485 mV, swing ratio 0.955 to 0.984, mux2 ratio 0.959 to
+       0.987). The rows and the fault come with ucml_latch and ucml_mux2 in
+       the step after the template.
    * - R3
      - Inputs were driven with more swing than an output had to deliver, so a
        latch that held under strong drive collapsed at the levels a real
@@ -55,9 +56,9 @@ against the end of a CI log.
        level from VDD - 0.25 V.
      - Signoff ``logic`` with these levels, and cell benches with inputs
        driven by a ucml_buf_x1.
-     - partly covered: ``logic`` of ucml_buf_x1 runs at these levels at all
-       three corners. Open: the buf_x1 bench comes with the template step, and
-       the benches of the other cells with those cells.
+     - partly covered: ``logic`` of ucml_buf_x1 and the buf_x1 bench (a
+       buffer driven by a buffer) run at these levels at all three corners.
+       Open: the benches of the other cells, with those cells.
    * - R4
      - Widening every pair to fix R2 takes the fan-out-of-one buffer delay to
        47 to 89 ps against 45 ps, and a narrow divide-by-two fails at 5 GHz.
@@ -67,8 +68,9 @@ against the end of a CI log.
        stretch rows.
      - The ``buf_x1_delay``, ``mux2_rate`` and ``dff_toggle`` rows and their
        stretch rows.
-     - open: the buf_x1 bench of the template step, and the mux2 and dff
-       benches once ucml_mux2 and ucml_dff are drawn.
+     - partly covered: ``buf_x1_delay`` passes at all three corners (38.4 to
+       42.1 ps with a 12 um pair). Open: the mux2 and dff benches once
+       ucml_mux2 and ucml_dff are drawn.
    * - R5
      - A stated charge of 50 fC was out of reach (latch outputs upset at 14 to
        23 fC). Nets driven by ideal sources counted as never upset, and every
@@ -141,8 +143,10 @@ against the end of a CI log.
        are extracted with ``parasitics = "rc"``.
      - The slice bench, which reports the tail current of the stage farthest
        from ucml_bias.
-     - open: the rail budget in the template step, and the slice bench of the
-       4:1 serializer slice.
+     - partly covered: the rails are 1.62 um for a 5 mV drop at the middle of
+       a slice fed at both ends, and the ``bias_far_tail`` rows hold a tail
+       5 mV up at 291.9 uA or more. Open: the slice bench of the 4:1
+       serializer slice.
    * - R12
      - ``run_drc.py`` runs density rules by default, and they flag a small
        rule-test layout everywhere.
@@ -160,9 +164,10 @@ against the end of a CI log.
        ``res_bcs``, 1.08 V, 125 C). The two-level cells are sized for it
        before the template height is fixed.
      - Signoff ``logic`` and every spec row at that corner.
-     - partly covered: the corner is locked and ``logic`` of ucml_buf_x1
-       passes there now. Open: its spec rows wait for their benches, and the
-       two-level sizing for the template step.
+     - partly covered: ``logic`` of ucml_buf_x1 and the bias and buf_x1 rows
+       pass at this corner, and the two-level cells were sized for it on
+       schematic benches before the height was fixed. Open: the rows of the
+       cells not drawn yet.
    * - R14
      - ucml_dff has no reset, so the divider can start or be upset into the
        other phase and send every word rotated. A bench aligned to its start
@@ -197,12 +202,14 @@ against the end of a CI log.
        differential.
      - serious
      - The bias path is struck at ``IREF``, the one n+ junction on it, and
-       ucml_bias gets a filter capacitor of about 2 pF on ``VBN``. Stage
+       ucml_bias gets a filter capacitor on ``VBN`` (300 um2 of gate). Stage
        currents come from 30 fC schematic strikes.
      - The strike runs of the template step, the ``IREF`` strike of
        ucml_bias, and the ``upset_storage`` row.
-     - open: the template step for the capacitor and the strike runs, and the
-       upset study. Only the series gate resistor is drawn so far.
+     - partly covered: the ``bias_iref_strike`` and ``bias_replica_strike``
+       rows hold the buffer's loss under a 30 fC strike at 4.1 to 6.3%, and
+       every schematic net passed 30 fC in the template step. Open: the
+       upset study and the ``upset_storage`` row.
    * - R18
      - The VSS drop budget used a strong-inversion figure taken before the
        tail was drawn, and no slice row measured the farthest tail.
@@ -211,8 +218,10 @@ against the end of a CI log.
        corner. The slice bench reports the tail current and held swing of the
        stage farthest from ucml_bias.
      - The ``serializer_far_tail_current`` and ``serializer_far_swing`` rows.
-     - open: the template step for the budget, and the slice bench of the 4:1
-       serializer slice.
+     - partly covered: the bias bench measures gm/Id of the drawn tail at
+       every corner (6.6 to 8.7 per volt, 10.1 at -40 C), the budget is set
+       from it, and ``bias_far_tail`` checks a tail 5 mV up. Open: the slice
+       bench of the 4:1 serializer slice.
    * - R19
      - At a 300 mV swing and a 220 mV legal drive, no two-level latch held
        within bounds at slowlowres_1p08V_125C or kept its storage nets above
@@ -223,9 +232,10 @@ against the end of a CI log.
        rise to 320 mV.
      - Signoff ``logic`` at these levels at every corner, the hold and swing
        rows, and the ``upset_storage`` row.
-     - partly covered: ``logic`` of ucml_buf_x1 passes at these levels at all
-       three corners. Open: the latch, swing and storage rows, until
-       ucml_latch, characterisation and the upset study.
+     - partly covered: ``logic`` of ucml_buf_x1 and the buf_x1 rows pass at
+       these levels at all three corners, and the schematic latch holds 404
+       to 485 mV with its storage nets at 32.5 fC or more. Open: the latch,
+       swing and storage rows on the drawn cells.
    * - R20
      - The 450 mV latch at 200 uA has a CLK-to-Q near 150 ps, so a
        divide-by-two clocked at 4 GHz put out little more than 1 GHz. The mux
@@ -236,8 +246,9 @@ against the end of a CI log.
        its centre, and the static levels stay with ``logic``.
      - The ``dff_toggle`` and ``mux2_rate`` rows, and the schematic benches
        of the template step.
-     - open: the template step, then the mux2 and dff benches once those
-       cells are drawn.
+     - partly covered: the schematic divide-by-two reaches 4 GHz and the mux2
+       7 Gb/s at all three corners, each bit judged at its centre. Open: the
+       ``dff_toggle`` and ``mux2_rate`` rows on the drawn cells.
    * - R21
      - A resistor-loaded output upsets at about Itail x 112 ps whatever its
        swing. At 200 uA the buffer and mux outputs fall below 30 fC and the
@@ -246,9 +257,9 @@ against the end of a CI log.
      - The x1 stage current rises to 300 uA with 1.5 kOhm loads, which keeps
        the 450 mV swing. The locked tail rows are 270 to 330 uA per x1 stage.
      - The CI strikes at 30 fC and the ``upset_fraction`` row.
-     - open: the template step resizes the tails to six reference units, and
-       the strikes come with the upset study. The drawn tails still have four
-       units and carry about 200 uA.
+     - partly covered: the drawn tails have six units and carry 309 to 316 uA,
+       and every schematic output passed 30 fC (buffer 37.2 fC, mux2 46.1 fC
+       at worst). Open: the CI strikes with the upset study.
    * - R22
      - The bias diode sits near 0.5 V of drain voltage while a tail at 1.08 V
        gets 0.27 to 0.35 V. A plain mirror then loses up to 8% at the slow
@@ -259,9 +270,10 @@ against the end of a CI log.
        to 125 C at 1.08 V sets the margin left for the rails.
      - The bias bench and tail rows at every corner, the temperature sweep of
        the template step, and the farthest-stage slice rows.
-     - partly covered: the bias bench measures the mirrored tail at all three
-       corners now, with ``bias_tail_current`` pending. Open: the mirror fix
-       and sweep in the template step, and the 4:1 serializer slice rows.
+     - partly covered: a replica device holds the reference unit's drain near
+       the tails', and every tail stays within 303.8 to 313.2 uA from -40 C to
+       125 C at 1.08 V (the ``bias_tail_sweep`` row and the schematic sweep).
+       Open: the 4:1 serializer slice rows.
 
 Status
 ------
@@ -281,9 +293,10 @@ open
    entry names. Its cells, checks, faults and rows are listed in
    ``signoff/pending`` until then, and no release is cut while one remains.
 
-No finding is covered in full yet. The first step delivers ucml_buf_x1 and
-ucml_bias through signoff, so most coverage waits for the parts below, which
-follow the architecture (Build order).
+No finding is covered in full yet. The first cells and the template step
+brought ucml_buf_x1 and ucml_bias through signoff with the stage sizes, the
+bias mirror, its filter and the rail budget, so the rest of the coverage waits
+for the parts below, which follow the architecture (Build order).
 
 .. list-table::
    :header-rows: 1
@@ -294,10 +307,6 @@ follow the architecture (Build order).
    * - Rule proof and hardening checks
      - Rule test against ``run_drc.py``, ring-continuity, pair-spacing and
        template checks with their faults, ucml_tap with its bench
-   * - Template step
-     - Schematic sizing benches and strike runs, the bias mirror fix and
-       filter capacitor, the rail budget from gm/Id, the template height, the
-       buf_x1 bench
    * - Step after the template
      - ucml_latch and ucml_mux2 with their faults
    * - Characterisation
