@@ -165,7 +165,7 @@ The swing ratio is higher than in the schematic table because the driving buffer
 
 ### Delay by hand
 
-At the typical corner the output node of the stage carries the capacitances below. The device figures are the operating-point capacitances of the kit's model for a 12 um pair half, printed by ngspice on `benches/handcalc/buf_x1_caps.sp` (run beside a copy of the kit's `.spiceinit`). The wiring is the sum of the extracted capacitors on `Y` of the driving cell and on `A` of the loaded cell, with a capacitor to the opposite-moving net counted twice.
+At the typical corner the output node of the stage carries the capacitances below. The device figures are the operating-point capacitances of the kit's model for a 12 um pair half, printed by `benches/handcalc/run.sh`, which runs `benches/handcalc/buf_x1_caps.sp`. The wiring is the sum of the extracted capacitors on `Y` of the driving cell and on `A` of the loaded cell, with a capacitor to the opposite-moving net counted twice.
 
 | part | fF |
 |---|---|

@@ -34,6 +34,10 @@ Inputs are driven between VDD - 0.35 V and VDD - 0.03 V. The load resistance of 
 
 A bit or output half-cycle is judged at its centre, which lies half a bit after its launching edge plus the mean lag of the output crossings. It passes when its differential has the right sign and at least 160 mV. A rate is reported only when it and every lower rate of the list pass.
 
+## Tail sweep
+
+`tail_sweep.sh` runs `tail_sweep.sp` at mos_ss with res_wcs and with res_bcs, at 1.08 V and at -40, 0, 25, 85 and 125 C, and prints the tail currents of a buffer, a latch holding against D and a mux2 at the chosen sizes. Its folder is the first argument (`build/tail_sweep` by default). It stops at the first run that reports an ngspice error or no result.
+
 ## Strikes
 
 A double-exponential current (30 ps rise, 150 ps fall) is drawn out of the struck net into VSS. The outputs, the tail and every common-source node are struck in both output states, and `IREF` of the bias cell is struck under the buffer. The latch is struck while it holds, 20 ps and 0.5 ns after the clock edge that starts the hold phase. It is upset when, 3 ns after the strike, its differential is not at least half the stated swing with the stored sign. The buffer and mux are upset when their differential falls below half the stated swing at any time in the 3 ns after the strike. The driver checks that each strike delivered its charge to within 2%.
