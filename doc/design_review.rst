@@ -207,9 +207,10 @@ against the end of a CI log.
      - The strike runs of the template step, the ``IREF`` strike of
        ucml_bias, and the ``upset_storage`` row.
      - partly covered: the ``bias_iref_strike`` and ``bias_replica_strike``
-       rows hold the buffer's loss under a 30 fC strike at 4.1 to 6.3%, and
-       every schematic net passed 30 fC in the template step. Open: the
-       upset study and the ``upset_storage`` row.
+       rows hold the buffer's loss under a 30 fC strike at 4.1 to 6.3%, the
+       ``bias_filter_small`` fault (the filter cut to one finger, 43 to 51%
+       loss) is caught, and every schematic net passed 30 fC in the template
+       step. Open: the upset study and the ``upset_storage`` row.
    * - R18
      - The VSS drop budget used a strong-inversion figure taken before the
        tail was drawn, and no slice row measured the farthest tail.
