@@ -69,6 +69,12 @@ def test_bias_filter_too_tall(rules, monkeypatch):
         CELLS["ucml_bias"](rules)
 
 
+def test_bias_replica_of_two_fingers(rules, monkeypatch):
+    monkeypatch.setitem(sizing.SIZES["ucml_bias"], "replica", {"fingers": 2, "finger_width": 600, "length": 130})
+    with pytest.raises(ValueError, match="one finger"):
+        CELLS["ucml_bias"](rules)
+
+
 def test_bias_replica_too_wide(rules, monkeypatch):
     monkeypatch.setitem(sizing.SIZES["ucml_bias"], "replica", {"fingers": 1, "finger_width": 9000, "length": 130})
     with pytest.raises(ValueError, match="lower band"):

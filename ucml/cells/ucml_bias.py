@@ -28,6 +28,8 @@ def draw(rules, layout=None, name="ucml_bias"):
     template.bias_tap(canvas, template.tracks(diode.gate_bar.left + half, diode.gate_bar.right - half)[-1])
 
     # Replica gate at VDD, its source on the reference drain
+    if replica["fingers"] != 1:
+        raise ValueError(f"{name}: the replica is wired as one finger, not {replica['fingers']}")
     series = Mos(canvas, ref_inside, template.lower_y, replica["fingers"], replica["finger_width"], replica["length"])
     if series.top > template.lower_ring[1] - template.ring_width - template.inner_top_m1:
         raise ValueError(f"{name}: replica of {replica['finger_width']} nm does not fit the lower band")
