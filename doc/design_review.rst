@@ -266,9 +266,10 @@ against the end of a CI log.
        gets 0.27 to 0.35 V. A plain mirror then loses up to 8% at the slow
        corners and more when cold.
      - serious
-     - The reference leg sees the tail's drain voltage, or the devices are
-       lengthened and the ratio centred on the worst tail. A sweep from -40 C
-       to 125 C at 1.08 V sets the margin left for the rails.
+     - The reference leg sees the tail's drain voltage: a 1.2 um replica
+       device with its gate on VDD sits between ``IREF`` and the reference
+       unit. A sweep from -40 C to 125 C at 1.08 V sets the margin left for
+       the rails.
      - The bias bench and tail rows at every corner, the temperature sweep of
        the template step, and the farthest-stage slice rows.
      - partly covered: a replica device holds the reference unit's drain near
