@@ -421,6 +421,17 @@ def charge_label(net, charge_fc):
     return None if net is None else f"{net}-{charge_fc:.4g}fC"
 
 
+# Run a deck that may carry a strike at strike_at, and check the charge it delivered up to stop
+def struck_run(runner, name, deck, corner, columns, net, charge_fc, strike_at, stop, **fields):
+    table = runner.run(name, deck, corner, columns, stop=spice_number(stop), max_step="1p",
+                       **strike_fields(net, charge_fc, strike_at), **fields)
+    try:
+        check_strike(table, charge_fc * 1e-15, strike_at, stop)
+    except BenchError as error:
+        raise BenchError(f"{name}: {error}") from None
+    return table
+
+
 def operating_point(table, at):
     times = table["time"]
     itail = value_at(times, table["i(vtail)"], at)
@@ -446,14 +457,8 @@ def state_label(state):
 
 def buf_run(runner, corner, state, net=None, charge_fc=0.0):
     name = run_name("buf_x1", corner, "s" + state_label(state), charge_label(net, charge_fc))
-    table = runner.run(name, "buf_x1.sp", corner, BUF_COLUMNS, state=state,
-                       stop=spice_number(BUF_STRIKE + STRIKE_AFTER), max_step="1p",
-                       **strike_fields(net, charge_fc, BUF_STRIKE))
-    try:
-        check_strike(table, charge_fc * 1e-15, BUF_STRIKE, BUF_STRIKE + STRIKE_AFTER)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return name, table
+    return name, struck_run(runner, name, "buf_x1.sp", corner, BUF_COLUMNS, net, charge_fc,
+                            BUF_STRIKE, BUF_STRIKE + STRIKE_AFTER, state=state)
 
 
 def buf_measure(runner, corner, state):
@@ -486,14 +491,8 @@ def latch_run(runner, corner, state, net=None, charge_fc=0.0, at=None):
     at_label = None if net is None else at
     strike_at = LATCH_STRIKES[at] if at else LATCH_STRIKES["t500p"]
     name = run_name("latch", corner, "s" + state_label(state), charge_label(net, charge_fc), at_label)
-    table = runner.run(name, "latch.sp", corner, LATCH_COLUMNS, state=state, stop=spice_number(LATCH_STOP),
-                       max_step="1p",
-                       **strike_fields(net, charge_fc, strike_at))
-    try:
-        check_strike(table, charge_fc * 1e-15, strike_at, LATCH_STOP)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return name, table
+    return name, struck_run(runner, name, "latch.sp", corner, LATCH_COLUMNS, net, charge_fc,
+                            strike_at, LATCH_STOP, state=state)
 
 
 def latch_measure(runner, corner, state):
@@ -527,14 +526,8 @@ def latch_upset(runner, corner, state, net, charge_fc, at):
 def mux_run(runner, corner, select, state, net=None, charge_fc=0.0):
     name = run_name("mux2", corner, "S" + state_label(select) + "Y" + state_label(state),
                     charge_label(net, charge_fc))
-    table = runner.run(name, "mux2.sp", corner, MUX_COLUMNS, select=select, state=state,
-                       stop=spice_number(MUX_STRIKE + STRIKE_AFTER), max_step="1p",
-                       **strike_fields(net, charge_fc, MUX_STRIKE))
-    try:
-        check_strike(table, charge_fc * 1e-15, MUX_STRIKE, MUX_STRIKE + STRIKE_AFTER)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return name, table
+    return name, struck_run(runner, name, "mux2.sp", corner, MUX_COLUMNS, net, charge_fc,
+                            MUX_STRIKE, MUX_STRIKE + STRIKE_AFTER, select=select, state=state)
 
 
 def mux_measure(runner, corner, select, state):
