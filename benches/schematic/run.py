@@ -476,15 +476,20 @@ def buf_measure(runner, corner, state):
         raise BenchError(f"{name}: {error}") from None
 
 
-def buf_upset(runner, corner, state, net, charge_fc):
-    name, table = buf_run(runner, corner, state, net, charge_fc)
+# Upset of a cell that only drives: its output through the strike, against half the stated swing
+def output_upset(name, table, sample, strike_at, state):
     try:
-        itail, rl = operating_point(table, BUF_SAMPLE)
+        itail, rl = operating_point(table, sample)
         least = minimum_between(table["time"], signed_difference(table, "v(y)", "v(y_n)", state),
-                                BUF_STRIKE, BUF_STRIKE + STRIKE_AFTER)
+                                strike_at, strike_at + STRIKE_AFTER)
     except BenchError as error:
         raise BenchError(f"{name}: {error}") from None
     return static_upset(least, stated_swing(itail, rl))
+
+
+def buf_upset(runner, corner, state, net, charge_fc):
+    name, table = buf_run(runner, corner, state, net, charge_fc)
+    return output_upset(name, table, BUF_SAMPLE, BUF_STRIKE, state)
 
 
 def latch_run(runner, corner, state, net=None, charge_fc=0.0, at=None):
@@ -541,13 +546,7 @@ def mux_measure(runner, corner, select, state):
 
 def mux_upset(runner, corner, select, state, net, charge_fc):
     name, table = mux_run(runner, corner, select, state, net, charge_fc)
-    try:
-        itail, rl = operating_point(table, MUX_SAMPLE)
-        least = minimum_between(table["time"], signed_difference(table, "v(y)", "v(y_n)", state),
-                                MUX_STRIKE, MUX_STRIKE + STRIKE_AFTER)
-    except BenchError as error:
-        raise BenchError(f"{name}: {error}") from None
-    return static_upset(least, stated_swing(itail, rl))
+    return output_upset(name, table, MUX_SAMPLE, MUX_STRIKE, state)
 
 
 def toggle_edges(period):
