@@ -1,6 +1,7 @@
 #!/bin/sh
 # Device capacitances for the buf_x1 delay by hand
 set -e
+export PDK=ihp-sg13g2
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-build/handcalc}
 mkdir -p "$out/handcalc" "$out/schematic"

@@ -1,6 +1,7 @@
 #!/bin/sh
 # Tail sweep at both slow corners
 set -e
+export PDK=ihp-sg13g2
 here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-build/tail_sweep}
 mkdir -p "$out"

@@ -35,6 +35,9 @@ meas tran latch find i(vlt) at=4.9n
 meas tran mux2 find i(vmt) at=4.9n
 let diff = v(Q) - v(Q_N)
 meas tran held find diff at=4.9n
-echo "sweep ${temp} buffer $&buffer latch $&latch mux2 $&mux2 held $&held"
+meas tran buffer_drain find v(BT) at=4.9n
+meas tran latch_drain find v(LT) at=4.9n
+meas tran mux2_drain find v(MT) at=4.9n
+echo "sweep ${temp} buffer $&buffer latch $&latch mux2 $&mux2 held $&held drains $&buffer_drain $&latch_drain $&mux2_drain"
 .endc
 .end
