@@ -38,6 +38,7 @@ meas tran held find diff at=4.9n
 meas tran buffer_drain find v(BT) at=4.9n
 meas tran latch_drain find v(LT) at=4.9n
 meas tran mux2_drain find v(MT) at=4.9n
-echo "sweep ${temp} buffer $&buffer latch $&latch mux2 $&mux2 held $&held drains $&buffer_drain $&latch_drain $&mux2_drain"
+meas tran reference_drain find v(xbias.x) at=4.9n
+echo "sweep ${temp} buffer $&buffer latch $&latch mux2 $&mux2 held $&held drains $&buffer_drain $&latch_drain $&mux2_drain reference $&reference_drain"
 .endc
 .end
