@@ -87,7 +87,7 @@ As a check of the benches, the latch of the architecture's table (20 um data and
 
 ## Bias
 
-The 50 uA reference enters `IREF`, passes through a replica device and reaches the reference unit, whose gate is `VBN`. The replica is a 1.2 um device with its gate on VDD, like a pair half that is fully on, and it drops the reference unit's drain to 0.29 V at slow_1p08V_125C (0.26 V at -40 C), where a plain diode would sit at 0.52 V (the `VBN` that the bias bench prints at that corner). The tails under the schematic stages sit at 0.28 to 0.38 V (the latch lowest, the mux2 highest), so the mirror ratio holds where they work. Both voltages were printed by `benches/schematic/tail_sweep.sh` at commit d60fa8c. The replica width was chosen from a sweep so that the least tail stays near 300 uA. `IREF` reaches `VBN` through the gate resistor, and the filter capacitor (gate on `VBN`, source, drain and bulk on VSS) holds `VBN` through a strike on `IREF`.
+The 50 uA reference enters `IREF`, passes through a replica device and reaches the reference unit, whose gate is `VBN`. The replica is a 1.2 um device with its gate on VDD, like a pair half that is fully on, and it drops the reference unit's drain to 0.29 V at slow_1p08V_125C (0.26 V at -40 C), where a plain diode would sit at 0.52 V (the `VBN` that the bias bench prints at that corner). The tails under the schematic stages sit at 0.28 to 0.38 V (the latch lowest, the mux2 highest), so the mirror ratio holds where they work. Both voltages were printed by `benches/schematic/tail_sweep.sh` at commit d60fa8c. The replica width was chosen by trying 0.7, 1.0, 1.2 and 1.5 um, in runs that were not kept, for the least tail nearest 300 uA with the greatest below 330 uA. `IREF` reaches `VBN` through the gate resistor, and the filter capacitor (gate on `VBN`, source, drain and bulk on VSS) holds `VBN` through a strike on `IREF`.
 
 When you feed `IREF` from an ideal current source in your own testbench, set `.nodeset v(VBN)=0.5 v(IREF)=0.5`. The reference loop has no other DC path, and without a starting point the operating-point search can diverge (it did at slow_1p08V_125C).
 
