@@ -14,11 +14,6 @@ SIZES = {
         "pair": {"fingers": 4, "finger_width": 3000, "length": 130},
         "load": {"width": 800, "length": 4400},
     },
-}
-
-
-# Two-level cells, sized ahead of their layout so that the template bands hold them
-PLANNED = {
     "ucml_latch": {
         "tail_units": 6,
         "clock": {"fingers": 6, "finger_width": 2500, "length": 130},
@@ -33,6 +28,9 @@ PLANNED = {
         "load": {"width": 800, "length": 4400},
     },
 }
+
+# Cells sized ahead of their layout, so that the template bands hold them
+PLANNED = {}
 
 PAIRS = ("pair", "clock", "select", "data", "hold")
 
