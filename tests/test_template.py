@@ -87,7 +87,7 @@ def test_bias_resistor_too_long(rules, monkeypatch):
         CELLS["ucml_bias"](rules)
 
 
-@pytest.mark.parametrize("name", sorted(floorplan.PLANNED))
+@pytest.mark.parametrize("name", sorted(floorplan.PARTS))
 def test_floorplan_bands_fit(rules, name):
     template = Template(rules)
     bands, width = floorplan.plan(template, name)
@@ -95,18 +95,24 @@ def test_floorplan_bands_fit(rules, name):
     bottoms = [band[3][0] for band in bands]
     assert bottoms == sorted(bottoms)
     assert bands[-1][3][1] < template.height
-    assert all(band[2] <= width for band in bands)
-    assert width - template.site_width < max(band[2] for band in bands)
+    assert all(band[2] + 2 * template.edge <= width for band in bands)
+    assert width - template.site_width < max(band[2] for band in bands) + 2 * template.edge
 
 
 def test_floorplan_follows_a_wider_pair(rules, monkeypatch):
-    wide = dict(sizing.PLANNED["ucml_mux2"], data={"fingers": 16, "finger_width": 2500, "length": 130})
+    wide = dict(sizing.SIZES["ucml_mux2"], data={"fingers": 16, "finger_width": 2500, "length": 130})
     template = Template(rules)
     _, width = floorplan.plan(template, "ucml_mux2")
-    monkeypatch.setitem(sizing.PLANNED, "ucml_mux2", wide)
+    monkeypatch.setitem(sizing.SIZES, "ucml_mux2", wide)
     _, wider = floorplan.plan(template, "ucml_mux2")
     assert wider > width
 
 
 def test_floorplan_unknown_cell():
     assert floorplan.main(["nocell"]) == 2
+
+
+@pytest.mark.parametrize("name", sorted(floorplan.PARTS))
+def test_floorplan_width_is_the_drawn_width(rules, name):
+    _, width = floorplan.plan(Template(rules), name)
+    assert CELLS[name](rules).region("prBoundary").bbox().width() == width
