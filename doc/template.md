@@ -13,16 +13,16 @@ Every ucml cell is drawn on one template, fixed in `ucml/template.py` and record
 | differential pins | Metal2, on the tracks at x = 0.24 + j x 0.48 um |
 | tallest pair finger | 3.0 um (buffer pair, mux2 data and select pairs) |
 
-The bands come from the floorplan of the two two-level cells at the sizes below, which you can print with `.venv/bin/python -m ucml.floorplan`. The output at commit d8fe347 was:
+The bands come from the floorplan of the two two-level cells at the sizes below, which you can print with `.venv/bin/python -m ucml.floorplan`. The band heights were fixed from its output at commit d8fe347. Since commit 14b3af0 the floorplan takes the cell width from the generator of the drawn cells, and its output there was:
 
-| band | ucml_mux2 holds | ucml_mux2 width (um) | from (um) | to (um) |
+| band | ucml_mux2 holds | ucml_mux2 ring width (um) | from (um) | to (um) |
 |---|---|---|---|---|
-| tail | 6 bias units | 12.87 | 1.02 | 5.59 |
-| lower pair | select | 13.37 | 5.96 | 11.21 |
-| upper pairs | both data pairs | 27.11 | 11.57 | 16.82 |
+| tail | 6 bias units | 12.50 | 1.02 | 5.59 |
+| lower pair | select | 13.00 | 5.96 | 11.21 |
+| upper pairs | both data pairs | 26.37 | 11.57 | 16.82 |
 | loads | two rppd 0.8 x 4.4 um | 2.56 | 17.93 | 22.34 |
 
-ucml_mux2 therefore needs 27.36 um (57 sites), 632 um2. ucml_latch fits in 21.12 um (44 sites), 488 um2, with its data and hold pairs side by side in the upper band and the clock pair in the lower band. The widths cover the rings and the hardened drain-to-drain gap of each pair but not yet the wiring between the bands, which comes with the drawn cells.
+ucml_mux2 is 26.88 um wide (56 sites), 621 um2. ucml_latch is 20.64 um wide (43 sites), 477 um2, with its data and hold pairs side by side in the upper band and the clock pair in the lower band. The first floorplan counted the gap between the two upper rings twice and gave 27.36 um and 21.12 um. The wiring between the bands runs on Metal2 over the rings and needs no width of its own (see `doc/two_level.md`).
 
 ucml_bias holds the `VBN` filter capacitor in one ring that spans the tail, lower and upper bands on the right of the cell. The reference unit sits in the tail band, its replica device in the lower band and the gate resistor above them on the left. The template height is therefore set by the mux2 and not by the capacitor, which widens only the bias cell (41.3 um, 954 um2).
 
