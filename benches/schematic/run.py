@@ -15,6 +15,11 @@ from pathlib import Path
 from string import Template
 
 HERE = Path(__file__).resolve().parent
+sys.path.insert(0, str(HERE.parent))
+
+import bitstream
+from bitstream import PATTERN, BenchError, crossings, difference, highest_passing, read_wrdata, value_at
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = "ihp-sg13g2"
 
@@ -61,7 +66,6 @@ TOGGLE_JUDGED = range(8, 24)
 RATES_GBPS = (4, 5, 6, 7, 8, 10)
 RATE_START = 0.5e-9
 RATE_JUDGED = range(32, 64)
-PATTERN = "10101010" "11100010" "00001101" "11110100"
 
 # Sample and strike times in seconds, matched to the sources in the decks
 BUF_SAMPLE = 0.9e-9
@@ -88,81 +92,12 @@ BENCHES = ("buf_x1", "latch", "dff_toggle", "mux2", "mux2_rate")
 print_lock = threading.Lock()
 
 
-class BenchError(Exception):
-    pass
-
-
 def say(text):
     with print_lock:
         print(text, file=sys.stderr, flush=True)
 
 
 # Waveform helpers
-
-def read_wrdata(text, columns):
-    lines = [line for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise BenchError("empty waveform file")
-    header = lines[0].split()
-    expected = ["time"] + [column.lower() for column in columns]
-    if header != expected:
-        raise BenchError(f"waveform columns {header} differ from {expected}")
-    table = {name: [] for name in expected}
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if len(fields) != len(expected):
-            raise BenchError(f"waveform line {number} has {len(fields)} fields, expected {len(expected)}")
-        for name, field in zip(expected, fields):
-            try:
-                value = float(field)
-            except ValueError:
-                raise BenchError(f"waveform line {number}: unparsed value {field!r}") from None
-            if not math.isfinite(value):
-                raise BenchError(f"waveform line {number}: value {field!r} is not finite")
-            table[name].append(value)
-    times = table["time"]
-    if len(times) < 10:
-        raise BenchError(f"waveform has only {len(times)} points")
-    if any(later < earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError("waveform time runs backwards")
-    return table
-
-
-def value_at(times, values, at):
-    if not times[0] <= at <= times[-1]:
-        raise BenchError(f"sample time {at:.4g} s outside the simulated {times[0]:.4g} to {times[-1]:.4g} s")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span <= 0:
-        return values[low]
-    return values[low] + (values[high] - values[low]) * (at - times[low]) / span
-
-
-def difference(table, true, complement):
-    return [a - b for a, b in zip(table[true], table[complement])]
-
-
-def crossings(times, values, start=None, stop=None, direction=0):
-    found = []
-    for index in range(1, len(times)):
-        before, after = values[index - 1], values[index]
-        rising = before < 0 <= after
-        falling = before >= 0 > after
-        if not (rising or falling):
-            continue
-        if direction > 0 and not rising or direction < 0 and not falling:
-            continue
-        at = times[index - 1] + (times[index] - times[index - 1]) * before / (before - after)
-        if (start is None or at >= start) and (stop is None or at <= stop):
-            found.append(at)
-    return found
-
 
 def edge_delay(times, source, target, after, source_direction, target_direction):
     edges = crossings(times, source, start=after, direction=source_direction)
@@ -234,40 +169,8 @@ def swing_ratio(states, itails, rl):
     return min((high - low) / stated_swing(itail, rl) for (high, low), itail in zip(states, itails))
 
 
-def circular_lag(times, edges_start, unit):
-    if not times:
-        return None
-    x = sum(math.cos(2 * math.pi * (at - edges_start) / unit) for at in times)
-    y = sum(math.sin(2 * math.pi * (at - edges_start) / unit) for at in times)
-    return (math.atan2(y, x) / (2 * math.pi) % 1.0) * unit
-
-
 def judge_stream(times, diff, edges, unit, judged, expected, latencies):
-    # Each bit sits between two launching edges and is sampled at its centre, one mean output lag after its edge
-    first, last = edges[judged[0]], edges[judged[-1]] + unit
-    lag = circular_lag(crossings(times, diff, start=first, stop=last), edges[0], unit)
-    if lag is None:
-        return {"passed": False, "margin_mv": None, "latency": None, "note": "no output crossings"}
-    samples = {index: value_at(times, diff, edges[index] + lag + unit / 2) for index in judged}
-    best = None
-    for latency in latencies:
-        margin = min(
-            samples[index] * (1 if expected[(index - latency) % len(expected)] == "1" else -1)
-            for index in judged
-        )
-        if best is None or margin > best[0]:
-            best = (margin, latency)
-    margin, latency = best
-    return {"passed": margin >= WINDOW_V, "margin_mv": margin * 1e3, "latency": latency, "note": ""}
-
-
-def highest_passing(results):
-    highest = None
-    for rate in sorted(results):
-        if not results[rate]:
-            break
-        highest = rate
-    return highest
+    return bitstream.judge_stream(times, diff, edges, unit, judged, expected, latencies, WINDOW_V)
 
 
 def bisect_charge(upset, low=BISECT_LOW_FC, high=BISECT_HIGH_FC, steps=BISECT_STEPS):

@@ -17,4 +17,4 @@ The project needs the `signoff` tool. `signoff run signoff/ucml.toml` judges the
 
 The tests also run ngspice once, so `ngspice` must be on the `PATH`.
 
-The template, the stage sizes and the measurements behind them are in `doc/template.md`. The schematic testbenches that chose the sizes are in `benches/schematic/` (see its README), and the signoff benches of the drawn cells are `benches/*.sp`. While you work on a cell, `signoff sim signoff/ucml.toml BENCH` prints a bench's figures on the extracted netlists.
+The template, the stage sizes and the measurements behind them are in `doc/template.md`. The schematic testbenches that chose the sizes are in `benches/schematic/` (see its README), and the signoff benches of the drawn cells are `benches/*.sp`. While you work on a cell, `signoff sim signoff/ucml.toml BENCH` prints a bench's figures on the extracted netlists. The mux2 bench writes one waveform for each data rate, and its post script `benches/mux2_rate.py` judges them with the legal levels that signoff passes in `SIGNOFF_LEVEL_LOW` and `SIGNOFF_LEVEL_HIGH`.

@@ -32,7 +32,7 @@ Every run gets its own folder under `build/schematic` with its deck, its copy of
 
 Inputs are driven between VDD - 0.35 V and VDD - 0.03 V. The load resistance of a corner is measured on one `sch_load_x1` with 0.45 V across it, and the stated swing is the measured tail current times that resistance. Each latch output carries 10 fF. The buffer and the mux drive one buffer.
 
-A bit or output half-cycle is judged at its centre, which lies half a bit after its launching edge plus the mean lag of the output crossings. It passes when its differential has the right sign and at least 160 mV. A rate is reported only when it and every lower rate of the list pass.
+A bit or output half-cycle is judged at its centre, which lies half a bit after its launching edge plus the mean lag of the output crossings. It passes when its differential has the right sign and at least 160 mV. A rate is reported only when it and every lower rate of the list pass. The waveform reader and this judging are kept in `benches/bitstream.py`, which the signoff bench of the mux2 uses as well.
 
 ## Tail sweep
 
