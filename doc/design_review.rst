@@ -30,8 +30,9 @@ against the end of a CI log.
      - Signoff ``logic`` of ucml_buf_x1 with the bias fixture, the bias bench,
        and the swing and tail-current rows.
      - partly covered: ``logic``, the bias bench with ``bias_tail_current``
-       and the buf_x1 bench pass at all three corners. Open: the swing and
-       tail rows of the other cells, with their benches.
+       and the buf_x1, latch and mux2 benches pass at all three corners.
+       Open: the swing and tail rows of ucml_buf_x2, ucml_buf_x4, ucml_dff,
+       ucml_xor2 and ucml_and2, with those cells.
    * - R2
      - A two-level latch with 6 to 10 um upper pairs and no level shift flips
        or holds only 58 to 130 mV at the slow corner. The mux swing ratio
@@ -42,10 +43,10 @@ against the end of a CI log.
        in-cell clock preamplifier is the fallback.
      - The ``latch_held`` row, the swing-ratio rows of ucml_latch and
        ucml_mux2, and the latch feedback fault.
-     - open: the template step chose the sizes on schematic benches (latch
-       held 404 to 485 mV, swing ratio 0.955 to 0.984, mux2 ratio 0.959 to
-       0.987). The rows and the fault come with ucml_latch and ucml_mux2 in
-       the step after the template.
+     - covered: on the extracted cells at all three corners the latch holds
+       418.2 to 506.4 mV, the latch swing ratio is 0.989 or more and the mux2
+       ratio 0.9956 or more (``latch`` and ``mux2`` benches), and the
+       ``latch_feedback_cut`` fault fails ``logic``.
    * - R3
      - Inputs were driven with more swing than an output had to deliver, so a
        latch that held under strong drive collapsed at the levels a real
@@ -56,9 +57,10 @@ against the end of a CI log.
        level from VDD - 0.25 V.
      - Signoff ``logic`` with these levels, and cell benches with inputs
        driven by a ucml_buf_x1.
-     - partly covered: ``logic`` of ucml_buf_x1 and the buf_x1 bench (a
-       buffer driven by a buffer) run at these levels at all three corners.
-       Open: the benches of the other cells, with those cells.
+     - partly covered: ``logic`` of ucml_buf_x1, ucml_latch and ucml_mux2,
+       and the buf_x1, latch and mux2 benches (every input driven by a
+       buffer) run at these levels at all three corners. Open: the benches of
+       the cells not drawn yet.
    * - R4
      - Widening every pair to fix R2 takes the fan-out-of-one buffer delay to
        47 to 89 ps against 45 ps, and a narrow divide-by-two fails at 5 GHz.
@@ -69,8 +71,10 @@ against the end of a CI log.
      - The ``buf_x1_delay``, ``mux2_rate`` and ``dff_toggle`` rows and their
        stretch rows.
      - partly covered: ``buf_x1_delay`` passes at all three corners (38.4 to
-       42.1 ps with a 12 um pair). Open: the mux2 and dff benches once
-       ucml_mux2 and ucml_dff are drawn.
+       42.1 ps with a 12 um pair), and ``mux2_rate`` on the extracted mux2
+       (4 Gb/s at slow_1p08V_125C, 5 Gb/s at the other corners). The mux2
+       misses the 6 Gb/s stretch row. Open: the dff bench once ucml_dff is
+       drawn.
    * - R5
      - A stated charge of 50 fC was out of reach (latch outputs upset at 14 to
        23 fC). Nets driven by ideal sources counted as never upset, and every
@@ -164,10 +168,9 @@ against the end of a CI log.
        ``res_bcs``, 1.08 V, 125 C). The two-level cells are sized for it
        before the template height is fixed.
      - Signoff ``logic`` and every spec row at that corner.
-     - partly covered: ``logic`` of ucml_buf_x1 and the bias and buf_x1 rows
-       pass at this corner, and the two-level cells were sized for it on
-       schematic benches before the height was fixed. Open: the rows of the
-       cells not drawn yet.
+     - partly covered: ``logic`` of ucml_buf_x1, ucml_latch and ucml_mux2
+       and the bias, buf_x1, latch and mux2 rows pass at this corner, where
+       the latch holds 418.2 mV. Open: the rows of the cells not drawn yet.
    * - R14
      - ucml_dff has no reset, so the divider can start or be upset into the
        other phase and send every word rotated. A bench aligned to its start
@@ -233,10 +236,11 @@ against the end of a CI log.
        rise to 320 mV.
      - Signoff ``logic`` at these levels at every corner, the hold and swing
        rows, and the ``upset_storage`` row.
-     - partly covered: ``logic`` of ucml_buf_x1 and the buf_x1 rows pass at
-       these levels at all three corners, and the schematic latch holds 404
-       to 485 mV with its storage nets at 32.5 fC or more. Open: the latch,
-       swing and storage rows on the drawn cells.
+     - partly covered: ``logic`` of ucml_buf_x1, ucml_latch and ucml_mux2
+       and the buf_x1, latch and mux2 rows pass at these levels at all three
+       corners, and the extracted latch holds 418.2 to 506.4 mV. The
+       schematic storage nets reach 32.5 fC or more. Open: the
+       ``upset_storage`` row on the drawn cells.
    * - R20
      - The 450 mV latch at 200 uA has a CLK-to-Q near 150 ps, so a
        divide-by-two clocked at 4 GHz put out little more than 1 GHz. The mux
@@ -247,9 +251,10 @@ against the end of a CI log.
        its centre, and the static levels stay with ``logic``.
      - The ``dff_toggle`` and ``mux2_rate`` rows, and the schematic benches
        of the template step.
-     - partly covered: the schematic divide-by-two reaches 4 GHz and the mux2
-       7 Gb/s at all three corners, each bit judged at its centre. Open: the
-       ``dff_toggle`` and ``mux2_rate`` rows on the drawn cells.
+     - partly covered: the schematic divide-by-two reaches 4 GHz at all three
+       corners, and ``mux2_rate`` passes on the extracted mux2 (4 to 5 Gb/s),
+       each bit judged at its centre. Open: the ``dff_toggle`` row on the
+       drawn ucml_dff.
    * - R21
      - A resistor-loaded output upsets at about Itail x 112 ps whatever its
        swing. At 200 uA the buffer and mux outputs fall below 30 fC and the
