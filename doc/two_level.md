@@ -47,7 +47,7 @@ Both benches run on the extracted cells with the ucml_bias fixture. Every input 
 
 `benches/mux2.sp` takes the four static states from operating points, with the unselected input opposite to the selected one. It then runs a stream at 2, 3, 4, 5, 6, 7 and 8 Gb/s. `S` is a half-rate clock, bit k sits in slot k with `S = k mod 2`, `A0` carries the even bits and `A1` the odd ones, and each data input changes in the middle of a slot in which the other one is selected. The stream is the 32-bit pattern of `benches/bitstream.py` with a lead of 8 bits. `benches/mux2_rate.py` judges each bit at its centre, which must have the right sign and at least half the legal window (160 mV), and prints the highest rate at which that rate and every lower one pass.
 
-The figures below were printed by `signoff sim signoff/ucml.toml latch` and `signoff sim signoff/ucml.toml mux2` on the commit that adds the benches to `signoff/ucml.toml`. Each figure is the least over the states.
+The figures below were printed by `signoff sim signoff/ucml.toml latch` and `signoff sim signoff/ucml.toml mux2` at commit 762ba53. Each figure is the least over the states.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | slowlowres_1p08V_125C | limit |
 |---|---|---|---|---|
@@ -75,4 +75,4 @@ The mux2 meets the 4 Gb/s row at every corner with about 70 mV to spare at the b
 
 The held latch at the typical corner draws 311.8 uA, and `Itail x RL` is 466.5 mV. The high output sits 1.5 mV below VDD, so a held differential of 465.0 mV is expected against the 464.2 mV printed. At slowlowres_1p08V_125C the mux2 draws 315.3 uA, and `Itail x RL` is 433.1 mV against a swing of 431.2 mV. A factor of 2 in either bench, or a swing taken between the wrong states, would differ by far more.
 
-The rate was run a second time on the hand-written netlists with `signoff sim signoff/ucml.toml mux2 --schematic`, where it reached 6 Gb/s at every corner. The extracted cell is one step slower (5, 4 and 5 Gb/s). It differs from the hand-written netlist by its wiring, about 14 fF on each output, most of it between the drain and source stripes of the 30 um data pairs. The schematic driver in `benches/schematic/` reached 7 Gb/s at every corner with ideal inputs. In a trial at the typical corner that was not kept, the schematic mux2 with ideal inputs on every pin passed 7 Gb/s and failed it again once the data came through buffers, so the ucml_buf_x1 drivers of the bench cost the other step.
+The rate was run a second time on the hand-written netlists with `signoff sim signoff/ucml.toml mux2 --schematic` at the same commit, where it reached 6 Gb/s at every corner. The extracted cell is one step slower (5, 4 and 5 Gb/s). It differs from the hand-written netlist by its wiring, about 14 fF on each output, most of it between the drain and source stripes of the 30 um data pairs. The schematic driver in `benches/schematic/` reached 7 Gb/s at every corner with ideal inputs. In a trial at the typical corner that was not kept, the schematic mux2 with ideal inputs on every pin passed 7 Gb/s and failed it again once the data came through buffers, so the ucml_buf_x1 drivers of the bench cost the other step.
