@@ -116,3 +116,24 @@ def test_floorplan_unknown_cell():
 def test_floorplan_width_is_the_drawn_width(rules, name):
     _, width = floorplan.plan(Template(rules), name)
     assert CELLS[name](rules).region("prBoundary").bbox().width() == width
+
+
+def test_latch_clock_pair_too_narrow_for_its_drain_route(rules, monkeypatch):
+    narrow = dict(sizing.SIZES["ucml_latch"], clock={"fingers": 4, "finger_width": 2500, "length": 130})
+    monkeypatch.setitem(sizing.SIZES, "ucml_latch", narrow)
+    with pytest.raises(ValueError, match="no free track"):
+        CELLS["ucml_latch"](rules)
+
+
+def test_latch_jumper_needs_room_below_the_loads(rules, monkeypatch):
+    from ucml.cells import two_level
+
+    class Lower(Template):
+        def __init__(self, rules):
+            super().__init__(rules)
+            self.load_y -= rules.nm("M1_b")
+
+    CELLS["ucml_latch"](rules)
+    monkeypatch.setattr(two_level, "Template", Lower)
+    with pytest.raises(ValueError, match="feedback jumper"):
+        CELLS["ucml_latch"](rules)
