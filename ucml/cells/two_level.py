@@ -69,7 +69,7 @@ def draw(rules, layout, name, size, parts, lower_pins, upper_pins, outputs):
 
     # Tail in its band, centred
     units = size["tail_units"]
-    tail_mos = tail(template, canvas, (width - tail_span(rules, units)) // 2 // rules.grid * rules.grid, units)
+    tail_mos = tail(template, canvas, rules.snap_down((width - tail_span(rules, units)) // 2), units)
     tail_bar = tail_mos.bar(tail_mos.drains(), tail_mos.top_bar_y())
     for x in (tail_mos.gate_bar.left + half_pad, tail_mos.gate_bar.right - half_pad):
         template.bias_tap(canvas, x)
@@ -110,6 +110,8 @@ def draw(rules, layout, name, size, parts, lower_pins, upper_pins, outputs):
     # Output joining the inner drains of the upper pairs, its load above the ring gap
     inner_bars = [upper[0].drain_bars[1], upper[1].drain_bars[0]]
     gap_tracks = template.tracks(inner_bars[0].right - half_pad, inner_bars[1].left + half_pad)
+    if not gap_tracks:
+        raise ValueError(f"{name}: no track between the inner drains of the upper pairs")
     out_x = min(gap_tracks, key=lambda x: abs(2 * x - left_ring - right_ring))
     for drain_bar in inner_bars:
         y = drain_bar.center().y
