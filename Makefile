@@ -12,10 +12,14 @@ views: all
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
+# Ring, pair spacing and template checks of the built cells against the committed LEF
+check: all
+	$(PYTHON) -m ucml.checks --gds build/gds --lef lef
+
 # Create or refresh the project venv when the package's requirements change
 $(VENV)/installed: pyproject.toml
 	$(BASE_PYTHON) -m venv $(VENV)
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-.PHONY: all views test
+.PHONY: all views test check

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The design review of the ucml plan raised 22 findings, R1 to R22. Each one
+The design reviews of the ucml plan raised 27 findings, R1 to R27. Each one
 names a case in which the first plan fails, and the architecture now carries
 the fix for every one of them. The table gives, for each finding, the failing
 case, its severity, the fix, the test or run that covers it and where that
@@ -281,6 +281,60 @@ against the end of a CI log.
        the tails', and every tail stays within 303.8 to 313.2 uA from -40 C to
        125 C at 1.08 V (the ``bias_tail_sweep`` row and the schematic sweep).
        Open: the 4:1 serializer slice rows.
+   * - R23
+     - Once ``make`` characterises, a planted fault that breaks a cell's
+       logic also stops the characteriser, so its build fails and signoff
+       counts the fault as not caught. Every fault would also rerun the
+       characterisation.
+     - serious
+     - ``make cells`` draws, writes the LEF and extracts, ``make lib``
+       characterises, and ``make`` runs both. Faults rebuild with
+       ``make cells``.
+     - The ``faults`` check of every CI run, with every fault caught after the
+       characteriser lands.
+     - open: the split comes with characterisation. Until then ``make``
+       only draws, and every fault is caught.
+   * - R24
+     - One strike run on the extracted latch takes 5 to 8 s, not 1 s, so the
+       CI strikes outgrow their budget. A pass or fail at 30 fC measures no
+       least charge.
+     - serious
+     - The ``upset_storage`` row counts the storage nets upset at 30 fC. The
+       least charges come from ``make upset-study``. Combinational strikes
+       end 1 ns after the pulse, and strikes of one cell and corner share an
+       ngspice process.
+     - The ``upset`` bench's time in the CI log and the stage table of the
+       closing note.
+     - open: the upset study. The locked row is pending.
+   * - R25
+     - As binding rows, the mux2 select-path ratio (1.04 measured) and the
+       serial-rate ratio (about 0.7) against sg13g2_mux2_1 would be pending
+       from the start and block Release 1.
+     - serious
+     - The latch and data-path ratios stay binding at 0.7. The select-path
+       and rate ratios are stretch rows, printed on every run.
+     - The ``kit`` bench on every CI run.
+     - open: the kit comparison. ``kit_latch_delay`` and
+       ``kit_mux2_data_delay`` are pending, and the stretch rows are noted as
+       not measured.
+   * - R26
+     - A CML bit passes at 36% of its amplitude and a kit bit only at 80%, so
+       a ucml mux that is no faster reads about twice the kit's rate.
+     - serious
+     - Both bits are judged by sign and by the same share of their own static
+       amplitude at the bit centre.
+     - A test that feeds two equal single-pole models through the judge and
+       reads 1.0 within 10%, and the ``kit_mux2_rate`` rows.
+     - open: the kit comparison.
+   * - R27
+     - A datasheet written by hand keeps old figures after a change that
+       ``rebuilt`` forces into the Liberty, and CI stays green.
+     - serious
+     - ``make datasheet`` writes the datasheet from the built Liberty and
+       signoff's spec tables of the same run, and CI fails when it differs
+       from the committed one at three significant figures.
+     - That comparison in ``.ci/run``, with its test of a changed figure.
+     - open: the datasheet.
 
 Status
 ------
@@ -317,7 +371,11 @@ for the parts below, which follow the architecture (Build order).
    * - Step after the template
      - ucml_latch and ucml_mux2 with their faults
    * - Characterisation
-     - Liberty, datasheet, the static power test
+     - The split of ``make`` into ``make cells`` and ``make lib``, Liberty at
+       the three corners, Verilog delays, the static power test
+   * - Kit comparison and datasheet
+     - The ``kit`` bench with its rows and rate judge, toggle rates, power,
+       the generated datasheet and its comparison in CI
    * - Later cells
      - ucml_buf_x2, ucml_buf_x4, ucml_dff, ucml_xor2, ucml_and2 and ucml_end
        with their benches
