@@ -17,6 +17,7 @@ KIT_FILES = {
 HARDENING = {
     "ring_width": 0.60,
     "drain_spacing": 1.50,
+    "ring_contact_gap": 1.00,
     "multiplier": 1,
     "ring": True,
 }
@@ -126,6 +127,10 @@ class Rules:
     @property
     def ring_width(self):
         return nm(self.hardening["ring_width"])
+
+    @property
+    def ring_contact_gap(self):
+        return nm(self.hardening["ring_contact_gap"])
 
     @property
     def drain_spacing(self):
