@@ -1,0 +1,168 @@
+# Ring continuity check
+import argparse
+import sys
+
+import klayout.db as db
+
+from ..rules import KitError, RuleError, Rules
+from . import CheckError, Item, load
+
+NAME = "rings"
+
+
+def check(gds_path, rules):
+    layout, top = load(gds_path)
+    layers = {name: _region(layout, top, rules, name) for name in ("Activ", "pSD", "GatPoly", "Cont", "Metal1")}
+    activ, implant = layers["Activ"], layers["pSD"]
+    tap = (activ & implant).merged()
+    devices = (activ - implant).merged().interacting(layers["GatPoly"])
+
+    # One item for every Activ loop that carries the implant
+    items = []
+    for polygon in activ.interacting(tap).each():
+        items.append(_judge(top.name, polygon, layers, rules))
+
+    # Every nmos device inside the hole of a closed tap loop
+    holes = db.Region()
+    for polygon in tap.each():
+        for index in range(polygon.holes()):
+            holes.insert(db.Polygon(list(polygon.each_point_hole(index))))
+    for device in devices.each():
+        if db.Region(device).inside(holes).is_empty():
+            x, y = _um(device.bbox().center().x), _um(device.bbox().center().y)
+            items.append(Item(NAME, top.name, f"device {x:.3f},{y:.3f}", False,
+                              f"device at ({x:.3f}, {y:.3f}) um has no ring"))
+
+    if not items:
+        items.append(Item(NAME, top.name, "cell", False, "no nmos device and no ptap ring found"))
+    return items
+
+
+def _region(layout, top, rules, name):
+    index = layout.layer(db.LayerInfo(*rules.layer(name)))
+    return db.Region(top.begin_shapes_rec(index)).merged()
+
+
+def _um(value_nm):
+    return value_nm / 1000
+
+
+# Judge one Activ polygon that overlaps pSD as a ring
+def _judge(cell, polygon, layers, rules):
+    outline = polygon.bbox()
+    x, y = _um(outline.left), _um(outline.bottom)
+    name = f"ring {x:.3f},{y:.3f}"
+    where = f"ring at ({x:.3f}, {y:.3f}) um"
+
+    def fail(text, value=None):
+        return Item(NAME, cell, name, False, f"{where} {text}", value)
+
+    # Closed in Activ, then in Activ and pSD together
+    if polygon.holes() == 0:
+        return fail("is open in Activ")
+    if polygon.holes() > 1:
+        return fail(f"has {polygon.holes()} holes in Activ, not one loop")
+    tap = (db.Region(polygon) & layers["pSD"]).merged()
+    shapes = list(tap.each())
+    if len(shapes) != 1 or shapes[0].holes() != 1:
+        return fail("is open in pSD")
+    loop = shapes[0]
+    outer = db.Polygon(list(loop.each_point_hull()))
+    inner = db.Polygon(list(loop.each_point_hole(0)))
+    if not (outer.is_box() and inner.is_box()):
+        return fail("is not a rectangle, which this check does not judge")
+    outer, inner = outer.bbox(), inner.bbox()
+
+    # Width of each side
+    problems = []
+    sides = {"left": inner.left - outer.left, "right": outer.right - inner.right,
+             "bottom": inner.bottom - outer.bottom, "top": outer.top - inner.top}
+    side, width = min(sides.items(), key=lambda entry: entry[1])
+    if width < rules.ring_width:
+        problems.append(f"is {_um(width):.3f} um wide on its {side} side, under {_um(rules.ring_width):.3f} um")
+
+    # Metal1 loop over the ring
+    band = db.Region(loop)
+    metal = (layers["Metal1"] & band).merged()
+    if not any(shape.holes() for shape in metal.each()):
+        problems.append("has its Metal1 open")
+
+    # Contacts under both the tap and Metal1
+    cuts = layers["Cont"].inside(band & metal)
+    gap = largest_gap(outer, inner, [shape.bbox() for shape in cuts.each()])
+    limit = rules.ring_contact_gap
+    if gap > limit:
+        problems.append(f"has a contact gap of {_um(gap):.3f} um, over {_um(limit):.3f} um")
+
+    if problems:
+        return fail(", ".join(problems), _um(gap))
+    return Item(NAME, cell, name, True,
+                f"{where} closed, {_um(width):.3f} um wide, largest contact gap {_um(gap):.3f} um", _um(gap))
+
+
+def largest_gap(outer, inner, cuts):
+    """Longest stretch of a rectangular ring's centre line that no contact covers, in nm."""
+    left, right = (outer.left + inner.left) / 2, (outer.right + inner.right) / 2
+    bottom, top = (outer.bottom + inner.bottom) / 2, (outer.top + inner.top) / 2
+    across, high = right - left, top - bottom
+    perimeter = 2 * (across + high)
+
+    # Side strips, each with its axis and the centre line's start on the loop
+    strips = [
+        (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), "x", left, right, 0, 1),
+        (db.Box(inner.right, outer.bottom, outer.right, outer.top), "y", bottom, top, across, 1),
+        (db.Box(outer.left, inner.top, outer.right, outer.top), "x", left, right, across + high, -1),
+        (db.Box(outer.left, outer.bottom, inner.left, outer.top), "y", bottom, top, 2 * across + high, -1),
+    ]
+
+    # Project each contact onto every side it lies on
+    covered = []
+    for box in cuts:
+        for strip, axis, low, end, start, sense in strips:
+            if not box.overlaps(strip):
+                continue
+            span = (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+            first, last = (min(max(value, low), end) for value in span)
+            if sense > 0:
+                covered.append((start + first - low, start + last - low))
+            else:
+                covered.append((start + end - last, start + end - first))
+    if not covered:
+        return perimeter
+
+    # Largest uncovered stretch round the loop
+    covered.sort()
+    gap, reach = 0.0, covered[0][1]
+    for first, last in covered[1:]:
+        gap = max(gap, first - reach)
+        reach = max(reach, last)
+    gap = max(gap, perimeter - reach + covered[0][0])
+    return gap
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m ucml.checks.rings")
+    parser.add_argument("gds", nargs="+")
+    args = parser.parse_args(argv)
+    try:
+        rules = Rules()
+    except (KitError, RuleError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    failed = False
+    for path in args.gds:
+        try:
+            items = check(path, rules)
+        except (CheckError, KitError, RuleError) as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        for item in items:
+            print(item.line())
+        bad = sum(not item.ok for item in items)
+        failed = failed or bad > 0
+        print(f"{NAME} {items[0].cell}: {len(items)} items, {bad} failing")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
