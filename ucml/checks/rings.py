@@ -91,7 +91,9 @@ def _judge(cell, polygon, layers, rules):
     cuts = layers["Cont"].inside(band & metal)
     gap = largest_gap(outer, inner, [shape.bbox() for shape in cuts.each()])
     limit = rules.ring_contact_gap
-    if gap > limit:
+    if cuts.is_empty():
+        problems.append("has no contact under its Metal1")
+    elif gap > limit:
         problems.append(f"has a contact gap of {_um(gap):.3f} um, over {_um(limit):.3f} um")
 
     if problems:
@@ -107,21 +109,25 @@ def largest_gap(outer, inner, cuts):
     across, high = right - left, top - bottom
     perimeter = 2 * (across + high)
 
-    # Side strips, each with its axis and the centre line's start on the loop
-    strips = [
-        (db.Box(outer.left, outer.bottom, outer.right, inner.bottom), "x", left, right, 0, 1),
-        (db.Box(inner.right, outer.bottom, outer.right, outer.top), "y", bottom, top, across, 1),
-        (db.Box(outer.left, inner.top, outer.right, outer.top), "x", left, right, across + high, -1),
-        (db.Box(outer.left, outer.bottom, inner.left, outer.top), "y", bottom, top, 2 * across + high, -1),
-    ]
+    # Sides mitred at the corners, each with its axis and where its centre line starts on the loop
+    corners = [(outer.left, outer.bottom, inner.left, inner.bottom), (outer.right, outer.bottom, inner.right, inner.bottom),
+               (outer.right, outer.top, inner.right, inner.top), (outer.left, outer.top, inner.left, inner.top)]
+    sides = []
+    for k, axis, start, sense in ((0, "x", 0, 1), (1, "y", across, 1), (2, "x", across + high, -1),
+                                  (3, "y", 2 * across + high, -1)):
+        (x0, y0, u0, v0), (x1, y1, u1, v1) = corners[k], corners[(k + 1) % 4]
+        trapezoid = db.Region(db.Polygon([db.Point(x0, y0), db.Point(x1, y1), db.Point(u1, v1), db.Point(u0, v0)]))
+        low, end = (left, right) if axis == "x" else (bottom, top)
+        sides.append((trapezoid, axis, low, end, start, sense))
 
-    # Project each contact onto every side it lies on
+    # Project the part of each contact on a side onto that side's centre line
     covered = []
     for box in cuts:
-        for strip, axis, low, end, start, sense in strips:
-            if not box.overlaps(strip):
+        for trapezoid, axis, low, end, start, sense in sides:
+            piece = (db.Region(box) & trapezoid).bbox()
+            if piece.empty() or piece.area() == 0:
                 continue
-            span = (box.left, box.right) if axis == "x" else (box.bottom, box.top)
+            span = (piece.left, piece.right) if axis == "x" else (piece.bottom, piece.top)
             first, last = (min(max(value, low), end) for value in span)
             if sense > 0:
                 covered.append((start + first - low, start + last - low))
