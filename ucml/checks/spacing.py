@@ -29,10 +29,18 @@ def check(gds_path, rules, multiplier=None):
     if ground is None:
         return [Item(NAME, cell, "cell", False, "no net named VSS")]
 
-    pairs, crowded = _pairs(devices, ground.cluster_id)
+    oriented, undecided = _orient(devices, ground.cluster_id)
+    pairs, crowded = _pairs(oriented, ground.cluster_id)
     items = [Item(NAME, cell, f"net {common.expanded_name()}", False,
                   f"net {common.expanded_name()} feeds {len(drains)} nets ({', '.join(drains)}), "
                   "so its pairs cannot be told apart") for common, drains in crowded]
+
+    # Source and drain are told apart by the distance from VSS, so a device off that path is undecided
+    if undecided:
+        nets = sorted({net.expanded_name() for entry in undecided for net in entry.nets})
+        items.append(Item(NAME, cell, "undecided", False,
+                          f"{len(undecided)} nmos devices have no source nearer to VSS than their drain "
+                          f"(nets {', '.join(nets)})"))
     for common, halves in pairs:
         regions = [_drain_region(tracer, diffusion, members, net) for net, members in halves]
         order = sorted(range(2), key=lambda k: regions[k].bbox().center().x)
@@ -112,8 +120,8 @@ def _devices(circuit):
     return found
 
 
-# Source candidates of each device, by distance from VSS over the channels
-def _sources(devices, ground):
+# Source and drain of each device by distance from VSS over the channels, and the devices left undecided
+def _orient(devices, ground):
     links = defaultdict(set)
     for entry in devices:
         first, second = (net.cluster_id for net in entry.nets)
@@ -128,28 +136,28 @@ def _sources(devices, ground):
                 level[other] = level[net] + 1
                 queue.append(other)
 
-    # A net nearer to VSS is the source; nets at one level, or cut off from VSS, may be either
-    sources = {}
+    oriented, undecided = [], []
     for entry in devices:
         first, second = entry.nets
+        if first.cluster_id == second.cluster_id:
+            continue
         near, far = level.get(first.cluster_id), level.get(second.cluster_id)
-        if near is not None and far is not None and near != far:
-            sources[entry] = [(first, second)] if near < far else [(second, first)]
+        if near is None or far is None or near == far:
+            undecided.append(entry)
         else:
-            sources[entry] = [(first, second), (second, first)]
-    return sources
+            oriented.append((entry, first, second) if near < far else (entry, second, first))
+    return oriented, undecided
 
 
 # Devices that share a source off VSS, their drains on exactly two nets off VSS
-def _pairs(devices, ground):
+def _pairs(oriented, ground):
     branches = defaultdict(lambda: defaultdict(list))
     commons = {}
-    for entry, choices in _sources(devices, ground).items():
-        for source, drain in choices:
-            if ground in (source.cluster_id, drain.cluster_id) or source.cluster_id == drain.cluster_id:
-                continue
-            branches[source.cluster_id][drain.cluster_id].append((entry, drain))
-            commons[source.cluster_id] = source
+    for entry, source, drain in oriented:
+        if source.cluster_id == ground or drain.cluster_id == ground:
+            continue
+        branches[source.cluster_id][drain.cluster_id].append((entry, drain))
+        commons[source.cluster_id] = source
     pairs, crowded = [], []
     for key, drains in branches.items():
         halves = [(found[0][1], [entry for entry, _ in found]) for found in drains.values()]
