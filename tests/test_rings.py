@@ -207,6 +207,17 @@ def test_opened_ring(tmp_path, rules, layer, words):
         assert any(not entry.ok and "has no ring" in entry.text for entry in items)
 
 
+# A hole punched in the Metal1 elsewhere does not close a cut loop
+def test_metal1_cut_with_a_hole_elsewhere(tmp_path, rules):
+    canvas = Canvas(rules, "case")
+    outer = contact_ring(canvas)
+    cut(canvas, "Metal1", right_slot(outer))
+    y = WIDTH // 2 + 2 * PITCH + PITCH // 2
+    cut(canvas, "Metal1", db.Box(200, y - 50, 400, y + 50))
+    item = one_ring(judge(write(canvas, tmp_path / "case.gds"), rules))
+    assert not item.ok and "has its Metal1 open" in item.text
+
+
 def test_device_outside_a_ring(tmp_path, rules):
     canvas = Canvas(rules, "case")
     outer = contact_ring(canvas)

@@ -64,8 +64,10 @@ def _judge(cell, polygon, layers, rules):
         return fail(f"has {polygon.holes()} holes in Activ, not one loop")
     tap = (db.Region(polygon) & layers["pSD"]).merged()
     shapes = list(tap.each())
-    if len(shapes) != 1 or shapes[0].holes() != 1:
+    if len(shapes) != 1 or shapes[0].holes() == 0:
         return fail("is open in pSD")
+    if shapes[0].holes() > 1:
+        return fail(f"has {shapes[0].holes()} holes in Activ and pSD, not one loop")
     loop = shapes[0]
     outer = db.Polygon(list(loop.each_point_hull()))
     inner = db.Polygon(list(loop.each_point_hole(0)))
@@ -81,10 +83,12 @@ def _judge(cell, polygon, layers, rules):
     if width < rules.ring_width:
         problems.append(f"is {_um(width):.3f} um wide on its {side} side, under {_um(rules.ring_width):.3f} um")
 
-    # Metal1 loop over the ring
+    # Metal1 loop over the ring, round the whole of its hole
     band = db.Region(loop)
     metal = (layers["Metal1"] & band).merged()
-    if not any(shape.holes() for shape in metal.each()):
+    holes = db.Region([db.Polygon(list(shape.each_point_hole(index)))
+                       for shape in metal.each() for index in range(shape.holes())])
+    if db.Region(inner).inside(holes).is_empty():
         problems.append("has its Metal1 open")
 
     # Contacts under both the tap and Metal1
