@@ -1,0 +1,4 @@
+// ucml_tap
+module ucml_tap (VBN);
+  input VBN;
+endmodule
