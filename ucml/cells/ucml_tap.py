@@ -1,5 +1,6 @@
 # ucml_tap
 from ..draw import Canvas, contacts
+from ..rules import snap_up
 from ..template import Template
 
 
@@ -9,13 +10,12 @@ def draw(rules, layout=None, name="ucml_tap"):
     r = rules.nm
     tie = template.ring_width
 
-    # Least whole sites that keep the tie the template's edge clearance from both sides
-    pitch = template.site_width
-    width = -(-(tie + 2 * template.edge) // pitch) * pitch
+    # Take the least whole sites that keep the edge clearance on both sides
+    width = snap_up(tie + 2 * template.edge, template.site_width)
     left = rules.snap_down((width - tie) // 2)
     right = left + tie
 
-    # Tie over the tail, lower and upper bands, from the rings' bottom to their top
+    # Draw the tie over the tail, lower and upper bands, as high as the rings
     bottom, top = template.tail_ring[0], template.upper_ring[1]
     if top + r("M1_b") > template.height - template.rail:
         raise ValueError(f"{name}: tie up to {top} nm leaves no Metal1 space below the VDD rail")
@@ -25,7 +25,7 @@ def draw(rules, layout=None, name="ucml_tap"):
     inset = r("Cnt_c")
     contacts(canvas, left + inset, bottom + inset, right - inset, top - inset)
 
-    # Metal1 down onto the VSS rail
+    # Run its Metal1 down into the VSS rail
     canvas.box("Metal1", left, 0, right, top)
 
     template.frame(canvas, width, None)
