@@ -31,13 +31,13 @@ ucml_tap has no logic, so the `tap` bench stands in for signoff's `logic`. `benc
 | `tap_vbn_current` | `tap.ivbn_na` | at most 1 nA |
 | `tap_vbn_cap` | `tap.cvbn_ff` | 0.06 to 1 fF |
 
-The upper bound on the capacitance is 1% of the gate capacitance that one x1 tail puts on `VBN`. The same AC measurement on the extracted ucml_buf_x1, with `VBN` at 0.5 V and its inputs at the legal levels, gave 121.3 fF at typ_1p20V_25C, 112.4 fF at slow_1p08V_125C and 111.3 fF at slowlowres_1p08V_125C. The lower bound is half of what the kit's extraction rules give for the full track, so a track that is missing or cut short fails the row.
+The upper bound on the capacitance is 1% of the gate capacitance that one x1 tail puts on `VBN`. The same AC measurement on the extracted ucml_buf_x1 of commit 8943b69, with `VBN` at 0.5 V and its inputs at the legal levels, in a deck that was not kept, gave 121.3 fF at typ_1p20V_25C, 112.4 fF at slow_1p08V_125C and 111.3 fF at slowlowres_1p08V_125C. The lower bound is half of what the kit's extraction rules give for the full track, so a track that is missing or cut short fails the row.
 
 Note that the extracted netlist holds capacitors only, and so the current rows catch a device or a resistor that the layout adds between the three nets. A metal short between them merges two ports, which lvs reports.
 
 ## Results
 
-The figures below were printed by `signoff sim signoff/ucml.toml tap` at commit 4d43c2e. The capacitance rules of the kit do not depend on the corner.
+The figures below were printed by `signoff sim signoff/ucml.toml tap` at commit a1c1626. The capacitance rules of the kit do not depend on the corner.
 
 | figure | typ_1p20V_25C | slow_1p08V_125C | slowlowres_1p08V_125C | limit |
 |---|---|---|---|---|
