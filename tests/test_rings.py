@@ -107,10 +107,14 @@ def built(tmp_path_factory, rules):
     return {name: write(draw(rules), folder / f"{name}.gds") for name, draw in CELLS.items()}
 
 
+# Rings round the tail, each pair and each bias device; the tap has a tie and no ring
+RINGS = {"ucml_bias": 3, "ucml_buf_x1": 2, "ucml_latch": 4, "ucml_mux2": 4, "ucml_tap": 0}
+
+
 @pytest.mark.parametrize("name", sorted(CELLS))
 def test_drawn_cells_pass(built, rules, name):
     items = judge(built[name], rules)
-    assert items and all(item.ok for item in items)
+    assert len(items) == RINGS[name] and all(item.ok for item in items)
     assert all(item.value_um <= rules.ring_contact_gap / 1000 for item in items)
 
 
@@ -237,11 +241,22 @@ def test_ring_not_a_rectangle(tmp_path, rules):
     assert not item.ok and "not a rectangle" in item.text
 
 
-def test_empty_cell_fails(tmp_path, rules):
+def test_cell_without_device_has_nothing_to_judge(tmp_path, rules):
     canvas = Canvas(rules, "case")
     canvas.box("Metal1", 0, 0, 1000, 1000)
+    assert judge(write(canvas, tmp_path / "case.gds"), rules) == []
+
+
+# A tap strip that holds no device is a tie, while the ring beside it is still judged
+def test_tie_beside_a_ring_is_not_a_ring(tmp_path, rules):
+    canvas = Canvas(rules, "case")
+    ring(canvas, 0, 0, 4000, 4000)
+    device(canvas, db.Box(0, 0, 4000, 4000))
+    for layer in ("Activ", "Metal1"):
+        canvas.box(layer, 6000, 0, 6600, 4000)
+    canvas.box("pSD", 5970, -30, 6630, 4030)
     items = judge(write(canvas, tmp_path / "case.gds"), rules)
-    assert len(items) == 1 and not items[0].ok
+    assert len(items) == 1 and items[0].ok and items[0].name == "ring 0.000,0.000"
 
 
 def test_missing_gds(tmp_path, rules):

@@ -9,7 +9,7 @@ from ucml.rules import RuleError, Rules
 
 LENGTH = 130
 FINGER_WIDTH = 1000
-PAIRS = {"ucml_bias": 0, "ucml_buf_x1": 1, "ucml_latch": 3, "ucml_mux2": 3}
+PAIRS = {"ucml_bias": 0, "ucml_buf_x1": 1, "ucml_latch": 3, "ucml_mux2": 3, "ucml_tap": 0}
 
 
 @pytest.fixture(scope="module")
@@ -227,11 +227,10 @@ def test_pair_cut_off_from_ground_fails(tmp_path, rules):
     assert "no source nearer to VSS" in items[0].text
 
 
-def test_no_device_fails(tmp_path, rules):
+def test_no_device_has_nothing_to_judge(tmp_path, rules):
     canvas = Canvas(rules, "case")
     ground(canvas, 0, 0)
-    items = judge(write(canvas, tmp_path / "case.gds"), rules)
-    assert len(items) == 1 and not items[0].ok
+    assert judge(write(canvas, tmp_path / "case.gds"), rules) == []
 
 
 # Boxes 0.3 um across and 0.4 um up from each other, in both orders

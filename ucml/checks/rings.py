@@ -17,9 +17,15 @@ def check(gds_path, rules):
     tap = (activ & implant).merged()
     devices = (activ - implant).merged().interacting(layers["GatPoly"])
 
-    # One item for every Activ loop that carries the implant
+    # A cell with no device has nothing to ring
+    if devices.is_empty():
+        return []
+
+    # One item for every Activ loop that carries the implant round a device; a tap round none is a tie
     items = []
     for polygon in activ.interacting(tap).each():
+        if devices.inside(db.Region(polygon.bbox())).is_empty():
+            continue
         items.append(_judge(top.name, polygon, layers, rules))
 
     # Every nmos device inside the hole of a closed tap loop
@@ -32,9 +38,6 @@ def check(gds_path, rules):
             x, y = _um(device.bbox().center().x), _um(device.bbox().center().y)
             items.append(Item(NAME, top.name, f"device {x:.3f},{y:.3f}", False,
                               f"device at ({x:.3f}, {y:.3f}) um has no ring"))
-
-    if not items:
-        items.append(Item(NAME, top.name, "cell", False, "no nmos device and no ptap ring found"))
     return items
 
 
@@ -170,6 +173,9 @@ def main(argv=None):
             print(item.line())
         bad = sum(not item.ok for item in items)
         failed = failed or bad > 0
+        if not items:
+            print(f"{NAME} {path}: no nmos device, nothing to judge")
+            continue
         print(f"{NAME} {items[0].cell}: {len(items)} items, {bad} failing")
     return 1 if failed else 0
 

@@ -24,7 +24,7 @@ def check(gds_path, rules, multiplier=None):
     circuit = tracer.netlist().circuit_by_name(cell)
     devices = _devices(circuit) if circuit else []
     if not devices:
-        return [Item(NAME, cell, "cell", False, "no nmos device extracted")]
+        return []
     ground = circuit.net_by_name("VSS")
     if ground is None:
         return [Item(NAME, cell, "cell", False, "no net named VSS")]
@@ -218,6 +218,9 @@ def main(argv=None):
             print(item.line())
         bad = sum(not item.ok for item in items)
         failed = failed or bad > 0
+        if not items:
+            print(f"{NAME} {path}: no nmos device, nothing to judge")
+            continue
         print(f"{NAME} {items[0].cell}: {len(items)} items, {bad} failing")
     return 1 if failed else 0
 
