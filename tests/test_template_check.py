@@ -14,6 +14,7 @@ from ucml.checks import CheckError
 from ucml.checks.template import check, main, read_lef
 from ucml.draw import Canvas
 from ucml.rules import Rules
+from ucml.lef import write_cell_lef
 from ucml.template import Template
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -267,7 +268,11 @@ def test_outline_past_limit(rules, tmp_path, case):
     cell_edit, site_edit, words = OUTLINE_CASES[case]
     lef = lef_copy(tmp_path, cell_edits=[cell_edit] if cell_edit else [], site_edits=[site_edit] if site_edit else [])
     items = judge(draw(rules, tmp_path), rules, lef)
-    assert failing(items) == ["outline"]
+    # A wider site also moves the Metal2 track grid, so the signal pins fail with it
+    if case == "width not a whole number of sites":
+        assert failing(items)[0] == "outline" and all(name.startswith("pin ") for name in failing(items)[1:])
+    else:
+        assert failing(items) == ["outline"]
     assert words in items["outline"].text
 
 
@@ -477,3 +482,21 @@ def test_command_line_exit_codes(rules, tmp_path, capsys):
     assert "FAIL template ucml_buf_x1 pin A:" in out
     shutil.copy(CASES / "truncated.lef", lef / f"{BUF}.lef")
     assert main([gds, "--lef", str(lef)]) == 2
+
+
+# Track offset moved in the template and the cell LEF rebuilt from it: only the committed site still holds the grid
+def test_track_grid_from_the_committed_site(rules, tmp_path, monkeypatch):
+    class Shifted(Template):
+        def __init__(self, rules):
+            super().__init__(rules)
+            self.track_offset += self.site_width // 4
+
+    use_template(monkeypatch, Shifted)
+    canvas = CELLS[BUF](rules)
+    gds = tmp_path / f"{BUF}.gds"
+    canvas.layout.write(str(gds))
+    lef = lef_copy(tmp_path)
+    write_cell_lef(canvas, lef / f"{BUF}.lef")
+    items = judge(gds, rules, lef)
+    assert failing(items) == ["pin A", "pin A_N", "pin Y", "pin Y_N"]
+    assert all("off the Metal2 track grid" in items[name].text for name in failing(items))

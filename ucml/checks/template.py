@@ -9,7 +9,6 @@ import klayout.db as db
 
 from ..lef import um
 from ..rules import KitError, RuleError, Rules
-from ..template import Template
 from . import CheckError, Item, load
 
 NAME = "template"
@@ -289,7 +288,6 @@ def check(gds_path, rules, lef_dir):
     macro = macros[cell]
 
     drawing = read_drawing(layout, top, rules)
-    template = Template(rules)
     items = [_outline(cell, drawing, macro, sites[SITE])]
     frame = _frame(drawing, macro)
     for net, edge in RAILS.items():
@@ -297,7 +295,7 @@ def check(gds_path, rules, lef_dir):
     items.append(_bias(cell, drawing, macro, frame, rules.pitch("Metal3")))
     others = (set(drawing.pins) | set(macro.pins) | set(drawing.faults)) - set(RAILS) - {BIAS}
     for net in sorted(others):
-        items.append(_pin_item(cell, net, drawing, macro, template))
+        items.append(_pin_item(cell, net, drawing, macro, sites[SITE][0]))
     if drawing.unlabelled:
         items.append(Item(NAME, cell, "labels", False, "pin shapes with no label: " + ", ".join(drawing.unlabelled)))
     else:
@@ -412,7 +410,7 @@ def _bias(cell, drawing, macro, frame, pitch):
                 "the full width, equal to the LEF", value_um=centre / 1000)
 
 
-def _pin_item(cell, net, drawing, macro, template):
+def _pin_item(cell, net, drawing, macro, site_width):
     problems = list(drawing.faults.get(net, []))
     rects = drawing.pins.get(net, set())
     lef = macro.pins.get(net)
@@ -434,10 +432,10 @@ def _pin_item(cell, net, drawing, macro, template):
         for layer, (left, _, right, _) in sorted(rects):
             if layer != "Metal2":
                 problems.append(f"{net} has a pin shape on {layer}, not Metal2")
-            centre = (left + right) // 2
-            if (left + right) % 2 or template.tracks(centre, centre) != [centre]:
+            # Tracks from the committed site, half a site in from each side
+            if (left + right - site_width) % (2 * site_width):
                 problems.append(f"{net} centre x {um((left + right) / 2)} is off the Metal2 track grid "
-                                f"x = {um(template.track_offset)} + j x {um(template.site_width)}")
+                                f"x = {um(site_width / 2)} + j x {um(site_width)}")
     if problems:
         return Item(NAME, cell, f"pin {net}", False, "; ".join(problems))
     text = f"{_rects_text(rects)} equal to the LEF"

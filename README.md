@@ -15,6 +15,8 @@ Every layout dimension comes from the kit's rule file, layer file and technology
 
 The project needs the `signoff` tool. `signoff run signoff/ucml.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`. The specification part, `signoff/ucml.limits.toml`, is a locked copy and is never edited here.
 
-The tests also run ngspice once, so `ngspice` must be on the `PATH`.
+The tests also run ngspice, `signoff extract` and one run of the kit's `run_drc.py` (the rule test), so `ngspice`, `signoff` and `klayout` must be on the `PATH`.
+
+`make check` runs the project's own checks on the built cells: ring continuity, pair drain spacing, and the template against the committed LEF. The checks and the rule test are described in `doc/checks.md`, and ucml_tap in `doc/tap.md`.
 
 The template, the stage sizes and the measurements behind them are in `doc/template.md`. The schematic testbenches that chose the sizes are in `benches/schematic/` (see its README), and the signoff benches of the drawn cells are `benches/*.sp`. While you work on a cell, `signoff sim signoff/ucml.toml BENCH` prints a bench's figures on the extracted netlists. The mux2 bench writes one waveform for each data rate, and its post script `benches/mux2_rate.py` judges them with the legal levels that signoff passes in `SIGNOFF_LEVEL_LOW` and `SIGNOFF_LEVEL_HIGH`.
