@@ -88,3 +88,26 @@ def test_snap():
     assert snap_down(484, 5) == 480
     assert snap_up(-3, 5) == 0
     assert snap_down(-3, 5) == -5
+
+
+def test_records_the_rules_read():
+    rules = Rules()
+    assert rules.used == set()
+    rules.nm("Cnt_a")
+    rules.nm2("M1_d")
+    rules.um("Cnt_b")
+    rules.snap_up(3)
+    assert rules.used == {"Cnt_a", "M1_d", "Cnt_b", "grid"}
+
+
+def test_records_no_unknown_rule():
+    rules = Rules()
+    with pytest.raises(RuleError):
+        rules.um("no_such_rule")
+    assert rules.used == set()
+
+
+def test_records_no_hardening_rule():
+    rules = Rules()
+    assert rules.ring_width > 0 and rules.drain_spacing > 0
+    assert rules.used == set()

@@ -55,6 +55,7 @@ class Rules:
         if not root:
             raise KitError("PDK_ROOT is not set")
         self.kit = kit
+        self.used = set()
         self.kit_dir = Path(root) / kit
         if not self.kit_dir.is_dir():
             raise KitError(f"kit {kit} not found under {root}")
@@ -80,6 +81,7 @@ class Rules:
             raise RuleError(f"rule {name} is not in {self.files['rules']}") from None
         if isinstance(value, bool) or not isinstance(value, (int, float)) or value < 0:
             raise KitError(f"kit rule {name} in {self.files['rules']} is not a length: {value!r}")
+        self.used.add(name)
         return float(value)
 
     def nm(self, name):
