@@ -46,8 +46,8 @@ UNSHOWN = {}
 # Structures that the deck judges against the kit rule, with the reason
 MISSES = {
     ("Cnt_b1:Cont", "below"):
-        "the deck merges contacts closer than 0.19 um, so an array of more than 4 x 4 contacts 0.195 um apart "
-        "one way and Cnt_b apart the other is not flagged",
+        "the deck's Cnt.b1 check flags a large array only where its contacts lie 0.19 um or closer both ways, "
+        "so contacts 0.195 um apart one way and Cnt_b apart the other pass",
     ("EXTB_c:pSD", "below"):
         "the rppd's pSD coincides with its EXTBlock, and the deck reports a tie 0.305 um from both "
         "as pSD.b only, never as EXTB.c",
@@ -438,6 +438,7 @@ def grid(canvas, below):
     canvas.box("Metal1", 0, 0, side + (1 if below else 0), side)
 
 
+# Mn_* and Vn_* are shown on every layer the cells use them on, under that layer's marker
 STRUCTURES = [
     Structure("Act_b", "Activ", "Act.b", act_b),
     Structure("Cnt_a", "Cont", "Cnt.a", cnt_a),
