@@ -43,7 +43,7 @@ PAIRS_PER_ROW = 4
 # Used kit rules that no structure shows, with the reason
 UNSHOWN = {}
 
-# Structures that the deck judges against the kit rule, with the reason
+# Listed misses: structures that the deck judges otherwise than the kit rule states, with the reason
 MISSES = {
     ("Cnt_b1:Cont", "below"):
         "the deck's Cnt.b1 check flags a large array only where its contacts lie 0.19 um or closer both ways, "
@@ -108,6 +108,7 @@ class Report:
                 and not self.stray and not self.missing)
 
 
+# Below a rule means one grid step short of it
 def _step(canvas, below):
     return canvas.rules.grid if below else 0
 
