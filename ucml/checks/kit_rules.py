@@ -50,7 +50,7 @@ MISSES = {
         "so contacts 0.195 um apart one way and Cnt_b apart the other pass",
     ("EXTB_c:pSD", "below"):
         "the rppd's pSD coincides with its EXTBlock, and the deck reports a tie 0.305 um from both "
-        "as pSD.b only, never as EXTB.c",
+        "as pSD.b only, never as EXTB.c; the EXTBlock structure shows EXTB.c on its own",
 }
 
 
@@ -433,6 +433,17 @@ def extb_c(canvas, below):
     tie(canvas, x0, 0, x0 + canvas.rules.ring_width, RESISTOR[1])
 
 
+# Same gap with the EXTBlock drawn a pSD space past the resistor's pSD, so that EXTB.c alone measures it
+def extb_c_alone(canvas, below):
+    r = canvas.rules.nm
+    resistor = _rppd(canvas)
+    left, bottom, right, top = resistor.outline
+    reach = r("pSD_b")
+    canvas.box("EXTBlock", left - reach, bottom - reach, right + reach, top + reach)
+    x0 = right + reach + r("EXTB_c") - _step(canvas, below) + r("pSD_c1")
+    tie(canvas, x0, 0, x0 + canvas.rules.ring_width, RESISTOR[1])
+
+
 # Drawing grid: one edge a database unit off it
 def grid(canvas, below):
     side = _side(canvas.rules, canvas.rules.nm2("M1_d"))
@@ -450,6 +461,7 @@ STRUCTURES = [
     Structure("Cnt_e", "Cont", "Cnt.e", cnt_e),
     Structure("Cnt_f", "GatPoly", "Cnt.f", cnt_f),
     Structure("EXTB_c", "pSD", "EXTB.c", extb_c),
+    Structure("EXTB_c", "EXTBlock", "EXTB.c", extb_c_alone),
     Structure("Gat_c", "GatPoly", "Gat.c", gat_c),
     Structure("Gat_d", "GatPoly", "Gat.d", gat_d),
     Structure("M1_b", "Metal1", "M1.b", m1_b),
