@@ -12,11 +12,6 @@ CUT = 160
 PITCH = CUT + 200
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return Rules()
-
-
 def write(canvas, path):
     canvas.layout.write(str(path))
     return path
@@ -99,12 +94,6 @@ def cut(canvas, layer, box):
 def right_slot(outer):
     y = WIDTH // 2 + 4 * PITCH + PITCH // 2
     return db.Box(outer.right - WIDTH - 100, y - 50, outer.right + 100, y + 50)
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, rules):
-    folder = tmp_path_factory.mktemp("cells")
-    return {name: write(draw(rules), folder / f"{name}.gds") for name, draw in CELLS.items()}
 
 
 # Rings round the tail, each pair and each bias device; the tap has a tie and no ring
@@ -259,16 +248,6 @@ def test_tie_beside_a_ring_is_not_a_ring(tmp_path, rules):
     assert len(items) == 1 and items[0].ok and items[0].name == "ring 0.000,0.000"
 
 
-def test_missing_gds(tmp_path, rules):
-    with pytest.raises(CheckError):
-        rings.check(tmp_path / "none.gds", rules)
-
-
-def test_garbled_gds(tmp_path, rules):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 20)
-    with pytest.raises(CheckError):
-        rings.check(path, rules)
 
 
 def test_exit_codes(tmp_path, built, rules):

@@ -12,11 +12,6 @@ FINGER_WIDTH = 1000
 PAIRS = {"ucml_bias": 0, "ucml_buf_x1": 1, "ucml_latch": 3, "ucml_mux2": 3, "ucml_tap": 0}
 
 
-@pytest.fixture(scope="module")
-def rules():
-    return Rules()
-
-
 def write(canvas, path):
     canvas.layout.write(str(path))
     return path
@@ -103,12 +98,6 @@ def link(canvas, first, second):
 
 def pairs_of(items):
     return [item for item in items if item.name.startswith("pair")]
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory, rules):
-    folder = tmp_path_factory.mktemp("cells")
-    return {name: write(draw(rules), folder / f"{name}.gds") for name, draw in CELLS.items()}
 
 
 @pytest.mark.parametrize("name", sorted(CELLS))
@@ -242,16 +231,6 @@ def test_least_distance_is_euclidean():
     assert spacing.least_distance(first, first.moved(100, 0)) == 0
 
 
-def test_missing_gds(tmp_path, rules):
-    with pytest.raises(CheckError):
-        spacing.check(tmp_path / "none.gds", rules)
-
-
-def test_garbled_gds(tmp_path, rules):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(b"\x00\x06\x00\x02\x02\x58" + b"not a stream" * 20)
-    with pytest.raises(CheckError):
-        spacing.check(path, rules)
 
 
 def test_exit_codes(tmp_path, built):

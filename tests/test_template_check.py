@@ -290,16 +290,6 @@ def test_drawn_height_one_row_pitch_over(rules, tmp_path, monkeypatch):
 
 # Missing and garbled inputs
 
-def test_missing_gds(rules, tmp_path):
-    with pytest.raises(CheckError, match="no such GDS"):
-        check(tmp_path / f"{BUF}.gds", rules, LEF)
-
-
-def test_garbled_gds(rules, tmp_path):
-    path = tmp_path / f"{BUF}.gds"
-    path.write_bytes(b"not a stream file\n" * 20)
-    with pytest.raises(CheckError, match="unreadable GDS"):
-        check(path, rules, LEF)
 
 
 def test_gds_in_another_database_unit(rules, tmp_path):

@@ -4,6 +4,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from ..rules import KitError, RuleError, Rules
+
 
 class CheckError(Exception):
     """An input that a check cannot read; the check fails."""
@@ -37,3 +39,27 @@ def load(path):
     if len(tops) != 1:
         raise CheckError(f"{path}: {len(tops)} top cells, expected one")
     return layout, tops[0]
+
+
+# Judge every GDS named on a command line, so that one bad file does not hide the rest
+def command(name, judge, paths):
+    try:
+        rules = Rules()
+    except (KitError, RuleError) as error:
+        print(f"ERROR {name}: {error}")
+        return 2
+    status = 0
+    for path in paths:
+        try:
+            items = judge(path, rules)
+        except (CheckError, KitError, RuleError) as error:
+            print(f"ERROR {name}: {error}")
+            status = 2
+            continue
+        for item in items:
+            print(item.line())
+        if not items:
+            print(f"N/A {name} {path}: nothing of this kind in the layout")
+        if status == 0 and not all(item.ok for item in items):
+            status = 1
+    return status

@@ -5,8 +5,8 @@ from collections import defaultdict, deque
 
 import klayout.db as db
 
-from ..rules import KitError, RuleError, Rules
-from . import CheckError, Item, load
+from ..rules import Rules
+from . import CheckError, Item, command, load
 
 NAME = "spacing"
 METALS = ("Metal1", "Via1", "Metal2", "Via2", "Metal3")
@@ -202,27 +202,7 @@ def main(argv=None):
     parser.add_argument("--multiplier", type=int)
     parser.add_argument("gds", nargs="+")
     args = parser.parse_args(argv)
-    try:
-        rules = Rules()
-    except (KitError, RuleError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
-    failed = False
-    for path in args.gds:
-        try:
-            items = check(path, rules, args.multiplier)
-        except (CheckError, KitError, RuleError) as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 2
-        for item in items:
-            print(item.line())
-        bad = sum(not item.ok for item in items)
-        failed = failed or bad > 0
-        if not items:
-            print(f"{NAME} {path}: no nmos device, nothing to judge")
-            continue
-        print(f"{NAME} {items[0].cell}: {len(items)} items, {bad} failing")
-    return 1 if failed else 0
+    return command(NAME, lambda path, rules: check(path, rules, args.multiplier), args.gds)
 
 
 if __name__ == "__main__":

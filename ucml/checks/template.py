@@ -8,8 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..lef import um
-from ..rules import KitError, RuleError, Rules
-from . import CheckError, Item, load
+from . import CheckError, Item, command, load
 
 NAME = "template"
 SITE = "ucml_site"
@@ -450,26 +449,7 @@ def main(argv=None):
     parser.add_argument("gds", nargs="+", help="built cell GDS, one top cell each")
     parser.add_argument("--lef", default="lef", help="folder of the committed LEF views")
     args = parser.parse_args(argv)
-    try:
-        rules = Rules()
-    except (KitError, RuleError) as error:
-        print(f"ERROR {NAME}: {error}")
-        return 2
-
-    # Judge every GDS, so that one bad file does not hide the rest
-    status = 0
-    for path in args.gds:
-        try:
-            items = check(path, rules, args.lef)
-        except CheckError as error:
-            print(f"ERROR {NAME}: {error}")
-            status = 2
-            continue
-        for item in items:
-            print(item.line())
-        if status == 0 and not all(item.ok for item in items):
-            status = 1
-    return status
+    return command(NAME, lambda path, rules: check(path, rules, args.lef), args.gds)
 
 
 if __name__ == "__main__":
