@@ -6,34 +6,19 @@ xtap VBN VDD VSS ucml_tap
 
 .control
 * Print each current under one name at three VBN levels, so that every value is judged and a path that conducts only near one rail shows too
+* Read the supply from a first operating point
 op
-let ivdd = abs(i(vdd)) * 1e9
-let ivss = abs(i(vss)) * 1e9
-let ivbn = abs(i(vbn)) * 1e9
-echo "ivdd_na = $&ivdd"
-echo "ivss_na = $&ivss"
-echo "ivbn_na = $&ivbn"
-
-* VBN at VDD
 let supply = v(VDD)
-alter vbn dc = $&supply
-op
-let ivdd = abs(i(vdd)) * 1e9
-let ivss = abs(i(vss)) * 1e9
-let ivbn = abs(i(vbn)) * 1e9
-echo "ivdd_na = $&ivdd"
-echo "ivss_na = $&ivss"
-echo "ivbn_na = $&ivbn"
-
-* VBN at VSS
-alter vbn dc = 0
-op
-let ivdd = abs(i(vdd)) * 1e9
-let ivss = abs(i(vss)) * 1e9
-let ivbn = abs(i(vbn)) * 1e9
-echo "ivdd_na = $&ivdd"
-echo "ivss_na = $&ivss"
-echo "ivbn_na = $&ivbn"
+foreach level 0.5 $&supply 0
+  alter vbn dc = $level
+  op
+  let ivdd = abs(i(vdd)) * 1e9
+  let ivss = abs(i(vss)) * 1e9
+  let ivbn = abs(i(vbn)) * 1e9
+  echo "ivdd_na = $&ivdd"
+  echo "ivss_na = $&ivss"
+  echo "ivbn_na = $&ivbn"
+end
 
 * capacitance on VBN from the AC current at one frequency, VBN back at its bias
 alter vbn dc = 0.5

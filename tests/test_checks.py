@@ -5,7 +5,6 @@ import pytest
 
 from ucml import build
 from ucml.checks import CheckError, __main__ as runner, rings, spacing, template
-from ucml.rules import Rules
 
 LEF = Path(__file__).resolve().parents[1] / "lef"
 CHECKS = {
@@ -13,11 +12,6 @@ CHECKS = {
     "spacing": spacing.check,
     "template": lambda path, rules: template.check(path, rules, LEF),
 }
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return Rules()
 
 
 @pytest.mark.parametrize("name", sorted(CHECKS))

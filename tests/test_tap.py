@@ -11,18 +11,12 @@ import klayout.db as db
 import pytest
 
 from ucml.cells import CELLS, ucml_tap
-from ucml.rules import Rules
 from ucml.template import Template
 
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "ucml_tap.sp"
 EXTRACT_RULES = "libs.tech/magic/ihp-sg13g2-extract.tech"
 FIGURE = re.compile(r"^(\w+) = (\S+)\s*$")
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return Rules()
 
 
 @pytest.fixture(scope="module")

@@ -4,13 +4,7 @@ import pytest
 from ucml import floorplan, sizing
 from ucml.cells import CELLS
 from ucml.draw import Canvas, Mos, pad_rise, pad_size
-from ucml.rules import Rules
 from ucml.template import Template, rail_width
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return Rules()
 
 
 def test_site_and_tracks_follow_kit_pitches(rules):

@@ -13,7 +13,6 @@ from ucml.cells import CELLS
 from ucml.checks import CheckError
 from ucml.checks.template import check, main, read_lef
 from ucml.draw import Canvas
-from ucml.rules import Rules
 from ucml.lef import write_cell_lef
 from ucml.template import Template
 
@@ -22,11 +21,6 @@ LEF = ROOT / "lef"
 CASES = ROOT / "tests" / "cases" / "template"
 FAULT = ROOT / "tests" / "faults" / "bias_track_moved.patch"
 BUF = "ucml_buf_x1"
-
-
-@pytest.fixture(scope="module")
-def rules():
-    return Rules()
 
 
 def draw(rules, folder, name=BUF):
