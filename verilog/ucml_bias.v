@@ -1,3 +1,4 @@
+`timescale 1ps/1ps
 // ucml_bias
 module ucml_bias (IREF, VBN);
   input IREF;

@@ -1,3 +1,4 @@
+`timescale 1ps/1ps
 // ucml_buf_x1
 module ucml_buf_x1 (A, A_N, Y, Y_N);
   input A, A_N;
@@ -5,4 +6,10 @@ module ucml_buf_x1 (A, A_N, Y, Y_N);
 
   assign Y = A;
   assign Y_N = ~A;
+
+  // specify block written by make lib (python -m ucml.characterise.verilog) from ucml_typ_1p20V_25C
+  specify
+    (A => Y) = (41, 45);
+    (A => Y_N) = (41, 45);
+  endspecify
 endmodule

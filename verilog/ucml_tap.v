@@ -1,3 +1,4 @@
+`timescale 1ps/1ps
 // ucml_tap
 module ucml_tap (VBN);
   input VBN;
