@@ -300,8 +300,9 @@ against the end of a CI log.
        ``make cells``.
      - The ``faults`` check of every CI run, with every fault caught after the
        characteriser lands.
-     - open: the split comes with characterisation. Until then ``make``
-       only draws, and every fault is caught.
+     - covered: ``make cells`` and ``make lib`` are split, every
+       ``[[fault]]`` builds with ``make cells``, and the ``faults`` check of
+       CI catches all six faults with the characteriser in ``make``.
    * - R24
      - One strike run on the extracted latch takes 5 to 8 s, not 1 s, so the
        CI strikes outgrow their budget. A pass or fail at 30 fC measures no
@@ -313,7 +314,7 @@ against the end of a CI log.
        ngspice process.
      - The ``upset`` bench's time in the CI log and the stage table of the
        closing note.
-     - open: the upset study. The locked row is pending.
+     - open: the upset study (issue 16). The locked row is pending.
    * - R25
      - As binding rows, the mux2 select-path ratio (1.04 measured) and the
        serial-rate ratio (about 0.7) against sg13g2_mux2_1 would be pending
@@ -324,7 +325,7 @@ against the end of a CI log.
      - The ``kit`` bench on every CI run.
      - open: the kit comparison. ``kit_latch_delay`` and
        ``kit_mux2_data_delay`` are pending, and the stretch rows are noted as
-       not measured.
+       not measured. They come with the kit bench (issue 15).
    * - R26
      - A CML bit passes at 36% of its amplitude and a kit bit only at 80%, so
        a ucml mux that is no faster reads about twice the kit's rate.
@@ -333,7 +334,7 @@ against the end of a CI log.
        amplitude at the bit centre.
      - A test that feeds two equal single-pole models through the judge and
        reads 1.0 within 10%, and the ``kit_mux2_rate`` rows.
-     - open: the kit comparison.
+     - open: the kit comparison (issue 15).
    * - R27
      - A datasheet written by hand keeps old figures after a change that
        ``rebuilt`` forces into the Liberty, and CI stays green.
@@ -342,7 +343,7 @@ against the end of a CI log.
        signoff's spec tables of the same run, and CI fails when it differs
        from the committed one at three significant figures.
      - That comparison in ``.ci/run``, with its test of a changed figure.
-     - open: the datasheet.
+     - open: the datasheet (issue 15).
 
 Status
 ------

@@ -78,8 +78,6 @@ def test_netlist_with_other_ports(cells, tmp_path, ports):
     print(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason="the port check looks for '.subckt' after a newline, so a netlist "
-                                      "that opens with its .subckt line is taken to have other ports")
 def test_netlist_opening_with_its_subcircuit(cells, tmp_path):
     text = subcircuit("ucml_buf_x1", "A A_N Y Y_N VBN VDD VSS").split("\n", 1)[1]
     (tmp_path / "ucml_buf_x1.spice").write_text(text)
@@ -115,9 +113,6 @@ def test_ngspice_run_with_a_broken_line(tmp_path):
     print(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason="ngspice drops a resistor line without a value with only a warning "
-                                      "('is not a valid resistor instance line, ignored!'), and spice.run "
-                                      "reads only error lines, so the run passes")
 def test_ngspice_run_with_an_ignored_line(tmp_path):
     with pytest.raises(CharacteriseError, match=r"run\.sp: ngspice failed"):
         spice.run(tmp_path, DIVIDER.format(extra="r3 out 0"), ["out.txt"])
@@ -168,22 +163,19 @@ LIBERTY = {
     "two libraries": ("library (x) {\n}\nlibrary (y) {\n}\n", "2 library groups"),
     "cut short": (None, "unclosed group"),
 }
-LIBERTY_MISSES = {
-    "no value": ("library (x) {\n  cell (a) {\n    area : ;\n  }\n}\n",
-                 "an attribute without a value takes the ';' as its value"),
-    "extra brace": ("library (x) {\n  cell (a) {\n  }\n}\n}\ncell (b) {\n}\n",
-                    "a '}' at the top level ends the file, and the rest is dropped"),
-    "open quote": ('library (x) {\n  cell (a) {\n    when : "A;\n  }\n}\n',
-                   "a lone '\"' matches no token and is dropped"),
-    "ends in an attribute": ("library (x) {\n  area :", "the reader runs off its token list (IndexError)"),
+LIBERTY_MORE = {
+    "no value": ("library (x) {\n  cell (a) {\n    area : ;\n  }\n}\n", "no value for area"),
+    "extra brace": ("library (x) {\n  cell (a) {\n  }\n}\n}\ncell (b) {\n}\n", "unmatched }"),
+    "open quote": ('library (x) {\n  cell (a) {\n    when : "A;\n  }\n}\n', "unclosed string"),
+    "ends in an attribute": ("library (x) {\n  area :", "no value for area"),
 }
 
 
 def liberty_cases():
     for name, (text, reason) in sorted(LIBERTY.items()):
         yield pytest.param(text, reason, id=name)
-    for name, (text, reason) in sorted(LIBERTY_MISSES.items()):
-        yield pytest.param(text, "", id=name, marks=pytest.mark.xfail(strict=True, reason=reason))
+    for name, (text, reason) in sorted(LIBERTY_MORE.items()):
+        yield pytest.param(text, reason, id=name)
 
 
 @pytest.mark.parametrize("text, reason", list(liberty_cases()))
@@ -247,8 +239,6 @@ def test_crossing_just_past_and_just_short(rising):
     print(error.value)
 
 
-@pytest.mark.xfail(strict=True, reason="a crossing between the start and the next sample is not interpolated; "
-                                      "crossing returns that sample's time, up to one step late")
 def test_crossing_between_start_and_next_sample():
     time = np.array([0.0, 10 * PS, 20 * PS, 30 * PS])
     wave = np.array([0.0, 0.0, 1.0, 1.0])
@@ -485,9 +475,6 @@ def test_pwl_times_increase():
     print(f"{count} waveforms, times strictly increasing")
 
 
-@pytest.mark.xfail(strict=True, reason="an edge that starts less than 0.0001 ps after the last ramp ends "
-                                      "(here by rounding) adds a hold point, which prints at the same time "
-                                      "as the ramp's end; ngspice then only warns of non-increasing PWL times")
 def test_pwl_edge_at_the_end_of_the_last_ramp():
     drive = bench.Drive(0, [100 * PS, 533.3 * PS, 633.3 * PS], 60 * PS)
     points = pwl_points(bench._pwl(LEVELS, drive, 1500 * PS))
@@ -498,8 +485,9 @@ def test_pwl_edge_at_the_end_of_the_last_ramp():
 
 # Stand in for ngspice in the latch's pulse runs, passing every pulse of at least the given width
 def fake_pulse_runs(width, bad):
-    def simulate(folder, cell, corner, drives, loads, stop, extracted=None):
-        text, _ = bench.deck(cell, corner, [], drives, loads, stop)
+    def simulate(folder, cell, corner, runs, extracted=None):
+        ((drives, _, stop),) = runs
+        text, _ = bench.deck(cell, corner, [], runs)
         for line in text.splitlines():
             if " pwl(" in line:
                 times = [time for time, _ in pwl_points(line.split("pwl(")[1].rstrip(")"))]
@@ -515,15 +503,12 @@ def fake_pulse_runs(width, bad):
     return simulate
 
 
-@pytest.mark.xfail(strict=True, reason="the pulse search steps from 90 ps through 74 and 42 to -22 ps, and a "
-                                      "negative width puts the closing CLK edge before the opening one, so "
-                                      "the PWL times go back")
 def test_pulse_search_keeps_the_clock_in_order(cells, typical, monkeypatch, tmp_path):
     bad = []
     monkeypatch.setattr(arcs, "simulate", fake_pulse_runs(30 * PS, bad))
-    task = arcs.Task("ucml_latch", TYPICAL, "pulse", (1, arcs.CONSTRAINT_SLEWS[0]))
     latch = arcs.KINDS["ucml_latch"]
-    found = arcs.boundary(latch.check(task, cells["ucml_latch"], typical, tmp_path), 90 * PS)
+    check = latch.check("pulse", 1, 30 * PS, arcs.CONSTRAINT_SLEWS[0], cells["ucml_latch"], typical, tmp_path)
+    found = arcs.boundary(check, 90 * PS)
     print(f"pulse width {found / PS:.2f} ps")
     assert not bad, bad[0]
 

@@ -41,13 +41,13 @@ def netlists(cell, extracted=EXTRACTED):
         if not path.is_file():
             raise CharacteriseError(f"{path}: no extracted netlist (run make cells)")
         paths.append(path.resolve())
-    first = paths[0].read_text().lower().split("\n.subckt ", 1)
+    first = ("\n" + paths[0].read_text().lower()).split("\n.subckt ", 1)
     if len(first) != 2 or first[1].split("\n", 1)[0].split()[1:] != [port.lower() for port in cell.ports]:
         raise CharacteriseError(f"{paths[0]}: the subcircuit's ports are not {' '.join(cell.ports)}")
     return paths
 
 
-def _pwl(levels, drive, stop):
+def _points(levels, drive, stop):
     low, high = levels
     slope = (high - low) / drive.ramp
     points = [(0.0, levels[drive.initial])]
@@ -64,39 +64,60 @@ def _pwl(levels, drive, stop):
         target = levels[value]
         points.append((start + abs(target - level) / slope, target))
     points.append((max(stop, points[-1][0] + 1e-12), levels[value]))
-    return " ".join(f"{time * 1e12:.4f}p {level:.6f}" for time, level in points)
+
+    # Drop a point that prints at the time of the one before, because ngspice only warns of it
+    kept = []
+    for time, level in points:
+        if not kept or f"{time * 1e12:.4f}" != f"{kept[-1][0] * 1e12:.4f}":
+            kept.append((time, level))
+    return kept
 
 
-# Write a deck that drives the cell's inputs and loads every output alike, once for each load
-def deck(cell, corner, paths, drives, loads, stop):
+def _pwl(levels, drive, stop):
+    return " ".join(f"{time * 1e12:.4f}p {level:.6f}" for time, level in _points(levels, drive, stop))
+
+
+def _vector(levels, drive, stop):
+    return " ".join(f"{time * 1e12:.4f}e-12 {level:.6f}" for time, level in _points(levels, drive, stop))
+
+
+def _sources(cell, drives):
+    for pin in cell.inputs:
+        drive = drives[pin]
+        yield pin, drive
+        yield cell.complement[pin], Drive(drive.initial ^ 1, drive.edges, drive.slew)
+
+
+# Write a deck that runs once for each set of drives, load and stop time, every output loaded alike
+def deck(cell, corner, paths, runs):
     levels = (corner.low, corner.high)
     lines = [f"* {cell.name} at {corner.name}", spice.header(corner)]
     lines += [f".include {path}" for path in paths]
     lines += [f"vdd VDD 0 {corner.vdd:g}", "vss VSS 0 0", cell.fixture, OPTIONS]
-    for pin in cell.inputs:
-        drive = drives[pin]
+    drives, load, stop = runs[0]
+    for pin, drive in _sources(cell, drives):
         lines.append(f"v{pin.lower()} {pin} 0 pwl({_pwl(levels, drive, stop)})")
-        inverse = Drive(drive.initial ^ 1, drive.edges, drive.slew)
-        partner = cell.complement[pin]
-        lines.append(f"v{partner.lower()} {partner} 0 pwl({_pwl(levels, inverse, stop)})")
     lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
     pins = [pin for true in cell.outputs for pin in (true, cell.complement[true])]
-    lines += [f"c{pin.lower()} {pin} 0 {loads[0]:.6g}" for pin in pins]
+    lines += [f"c{pin.lower()} {pin} 0 {load:.6g}" for pin in pins]
     vectors = ["v(" + pin + ")" for pin in pins] + ["i(vdd)"]
-    vectors += [f"i(v{pin.lower()})" for true in cell.inputs for pin in (true, cell.complement[true])]
+    vectors += [f"i(v{pin.lower()})" for pin, _ in _sources(cell, drives)]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     tables = []
-    for index, load in enumerate(loads):
+    for index, (drives, load, stop) in enumerate(runs):
         if index:
+            lines += [f"alter @v{pin.lower()}[pwl] = [ {_vector(levels, drive, stop)} ]"
+                      for pin, drive in _sources(cell, drives)]
             lines += [f"alter c{pin.lower()} {load:.6g}" for pin in pins]
-        lines += [f"tran {TSTEP} {stop * 1e12:.4f}p 0 {TMAX}", f"wrdata load{index}.txt {' '.join(vectors)}"]
-        tables.append(f"load{index}.txt")
+        lines += [f"tran {TSTEP} {stop * 1e12:.4f}p 0 {TMAX}", f"wrdata run{index}.txt {' '.join(vectors)}",
+                  "destroy all"]
+        tables.append(f"run{index}.txt")
     lines += [".endc", ".end", ""]
     return "\n".join(lines), tables
 
 
-def simulate(folder, cell, corner, drives, loads, stop, extracted=EXTRACTED):
-    text, tables = deck(cell, corner, netlists(cell, extracted), drives, loads, stop)
+def simulate(folder, cell, corner, runs, extracted=EXTRACTED):
+    text, tables = deck(cell, corner, netlists(cell, extracted), runs)
     return spice.run(folder, text, tables)
 
 
@@ -109,32 +130,50 @@ def phase(slews, loads):
     return max(slews) / SLEW_SHARE + settle(max(loads))
 
 
-# Measure every output edge in each window after an input edge: delay, slew and the energy drawn
+# Time for an output to pass 80% of its swing, when its final level is known from elsewhere
+def reach(slew, load):
+    return slew / SLEW_SHARE + 3 * 1.6e3 * (load + 25e-15) + 100e-12
+
+
+# Read the levels of every output and the supply current of a run at a time
+def operating(table, cell, at):
+    time = table["time"]
+    levels = {pin: value_at(time, table[f"v({pin})"], at)
+              for true in cell.outputs for pin in (true, cell.complement[true])}
+    return {**levels, "current": -value_at(time, table["i(vdd)"], at)}
+
+
+@dataclass
+class Window:
+    """One input edge and what follows it, up to the next edge or the end of the run."""
+    start: float
+    end: float
+    input_time: float
+    closing: float = None
+    before: dict = None
+    after: dict = None
+
+
+# Measure every output edge in each window: delay and slew between the steady levels, and the energy drawn
 def responses(table, cell, corner, windows):
     time = table["time"]
     supply = -table["i(vdd)"]
     found = []
-    for number, (start, end, input_time) in enumerate(windows):
-        quiet = end - 1e-12
-        energy = corner.vdd * transition_charge(time, supply, start, end, input_time)
+    for number, window in enumerate(windows):
+        before = window.before or operating(table, cell, window.start - 1e-12)
+        after = window.after or operating(table, cell, window.end - 1e-12)
+        closing = window.closing or window.end
+        charge = (integral(time, supply - before["current"], window.start, window.input_time)
+                  + integral(time, supply - after["current"], window.input_time, closing))
         for true in cell.outputs:
             for pin in (true, cell.complement[true]):
-                wave = table[f"v({pin})"]
-                before = value_at(time, wave, start - 1e-12)
-                after = value_at(time, wave, quiet)
-                if abs(after - before) < 0.5 * (corner.high - corner.low):
+                if abs(after[pin] - before[pin]) < 0.5 * (corner.high - corner.low):
                     continue
-                rising, delay, slew = edge(time, wave, before, after, start, input_time, pin)
-                found.append({"edge": number, "pin": pin, "rising": rising, "delay": delay,
-                              "slew": slew, "energy": energy, "swing": abs(after - before)})
+                rising, delay, slew = edge(time, table[f"v({pin})"], before[pin], after[pin], window.start,
+                                           window.input_time, pin)
+                found.append({"edge": number, "pin": pin, "rising": rising, "delay": delay, "slew": slew,
+                              "energy": corner.vdd * charge, "swing": abs(after[pin] - before[pin])})
     return found
-
-
-# Integrate a supply current less its static level, taken before the input's middle and after it
-def transition_charge(time, supply, start, end, middle):
-    before = value_at(time, supply, start - 1e-12)
-    after = value_at(time, supply, end - 1e-12)
-    return integral(time, supply - before, start, middle) + integral(time, supply - after, middle, end)
 
 
 # Measure the charge that each input source delivers over one edge, as capacitance

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from . import CharacteriseError
 
-TOKENS = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+', re.S)
+TOKENS = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+|"', re.S)
 
 
 @dataclass
@@ -40,6 +40,8 @@ def read(path):
         raise CharacteriseError(f"{path}: no such Liberty file")
     tokens = _words(path.read_text())
     position = 0
+    if '"' in tokens:
+        raise CharacteriseError(f"{path}: unclosed string")
 
     def fail(reason):
         raise CharacteriseError(f"{path}: {reason} near token {position}")
@@ -50,6 +52,8 @@ def read(path):
         while position < len(tokens):
             token = tokens[position]
             if token == "}":
+                if kind == "file":
+                    fail("unmatched }")
                 position += 1
                 return node
             name = token
@@ -58,6 +62,8 @@ def read(path):
                 fail("unexpected end")
             if tokens[position] == ":":
                 position += 1
+                if position >= len(tokens) or tokens[position] in ("{", "}", "(", ")", ";", ":", ","):
+                    fail(f"no value for {name}")
                 value = _strip(tokens[position])
                 position += 1
                 if position < len(tokens) and tokens[position] == ";":

@@ -140,15 +140,15 @@ def build(cell, corner, kind, area, results):
         for task_kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
             tables = {}
             for value, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                tables[name] = [[results[_find(results, task_kind, (value, data_slew, clock_slew))]["value"]
-                                 for clock_slew in CONSTRAINT_SLEWS] for data_slew in CONSTRAINT_SLEWS]
+                values = results[_find(results, task_kind, (value, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))]["values"]
+                tables[name] = [[values[(data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
+                                for data_slew in CONSTRAINT_SLEWS]
             model.timings.append(Timing(kind.data, kind.enable, timing_type, "", tables))
-        widths = [max(results[_find(results, "pulse", (value, slew))]["value"] for value in (1, 0))
-                  for slew in CONSTRAINT_SLEWS]
+        pulses = [results[_find(results, "pulse", (value, CONSTRAINT_SLEWS))]["values"] for value in (1, 0)]
+        widths = [max(values[slew] for values in pulses) for slew in CONSTRAINT_SLEWS]
         model.timings.append(Timing(kind.enable, kind.enable, "min_pulse_width", "", {"rise_constraint": [widths]}))
         _capacitance(model, cell, [result for task, result in results.items() if task.kind in ("data", "clock")])
-        (states,) = [result["states"] for task, result in results.items()
-                     if task.kind == "clock" and task.args[0] == SLEWS[0]]
+        (states,) = [result["states"] for task, result in results.items() if task.kind == "states"]
         _leakage(model, corner, states)
     else:
         raise CharacteriseError(f"{cell.name}: no way to characterise a {type(kind).__name__}")

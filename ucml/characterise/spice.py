@@ -63,7 +63,8 @@ def run(folder, deck, tables):
         raise CharacteriseError(f"{folder}/run.sp: ngspice ran past {RUN_LIMIT_S} s") from None
     (folder / "run.log").write_text(done.stdout + done.stderr)
     failed = [line for line in (done.stdout + done.stderr).splitlines()
-              if "error" in line.lower() and "no error" not in line.lower()]
+              if ("error" in line.lower() and "no error" not in line.lower())
+              or line.lower().startswith("warning")]
     if done.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit {done.returncode}"
         raise CharacteriseError(f"{folder}/run.sp: ngspice failed ({reason.strip()})")

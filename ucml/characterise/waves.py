@@ -18,11 +18,13 @@ def crossing(time, wave, level, rising, start=0.0, what="output"):
         sense = "rise" if rising else "fall"
         raise CharacteriseError(f"{what} never crosses {level:.4f} V ({sense}) after {start * 1e12:.1f} ps")
     last = index[0]
-    if last == 0 or time[last - 1] < start:
-        return float(max(time[last], start)) if wave[last] != level else float(time[last])
+    if last == 0:
+        return float(time[0])
+    if above[last - 1]:
+        return float(start)
     t0, t1 = time[last - 1], time[last]
     v0, v1 = wave[last - 1], wave[last]
-    return float(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
+    return float(max(start, t0 + (level - v0) * (t1 - t0) / (v1 - v0)))
 
 
 # Measure one output edge between two settled levels: delay from a known input time, and 20-80% slew

@@ -1,0 +1,157 @@
+# Table accuracy between index points
+import argparse
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import CONFIG, CharacteriseError, corners, logic_cells, read_config
+from .arcs import CONSTRAINT_SLEWS, KINDS, LOADS, SLEWS, Task, worst
+from .libread import lookup, read, table
+
+TOLERANCE = 0.05
+FLOOR = 2e-12
+DELAYS = {"cell_rise": ("delay", True), "cell_fall": ("delay", False),
+          "rise_transition": ("slew", True), "fall_transition": ("slew", False)}
+
+
+def middles(points):
+    return tuple(math.sqrt(low * high) for low, high in zip(points, points[1:]))
+
+
+# Move every task of a cell to the middles of its index intervals
+def shifted(kind, cell, corner):
+    found = []
+    for task in kind.tasks(cell, corner):
+        if task.kind == "arc":
+            pin, state, slew = task.args
+            if slew == SLEWS[0]:
+                found += [Task(task.cell, task.corner, "arc", (pin, state, middle), middles(LOADS))
+                          for middle in middles(SLEWS)]
+        elif task.kind in ("clock", "data"):
+            if task.args[0] == SLEWS[0]:
+                found += [Task(task.cell, task.corner, task.kind, (middle,), middles(LOADS))
+                          for middle in middles(SLEWS)]
+        elif task.kind in ("setup", "hold"):
+            found.append(Task(task.cell, task.corner, task.kind,
+                              (task.args[0], middles(CONSTRAINT_SLEWS), middles(CONSTRAINT_SLEWS))))
+        elif task.kind == "pulse":
+            found.append(Task(task.cell, task.corner, "pulse", (task.args[0], middles(CONSTRAINT_SLEWS))))
+    return found
+
+
+def _timing(cell_group, pin, related, kinds):
+    for timing in cell_group.child("pin", pin).children("timing"):
+        if timing.attributes.get("related_pin") == related and timing.attributes.get("timing_type") in kinds:
+            return timing
+    raise CharacteriseError(f"{cell_group.args[0]}: no timing of {pin} from {related}")
+
+
+def _group(timing, name):
+    return [group for group in timing.groups if group.kind == name][0]
+
+
+# Compare each simulated point with the table's lookup there
+def compare(library, cell, results):
+    rows = []
+    cell_group = library.child("cell", cell.name)
+    delays = {}
+    for task, result in results.items():
+        if task.kind in ("arc", "clock", "data"):
+            related = task.args[0] if task.kind == "arc" else {"clock": "CLK", "data": "D"}[task.kind]
+            slew = task.args[-1]
+            for item in result["responses"]:
+                delays.setdefault((related, task.kind, item["pin"], item["rising"], slew, item["load"]), []).append(item)
+    for (related, kind, pin, rising, slew, load), items in sorted(delays.items()):
+        pick = worst(items)
+        kinds = ("rising_edge",) if kind == "clock" else ("combinational",)
+        timing = _timing(cell_group, pin, related, kinds)
+        for name, (key, sense) in DELAYS.items():
+            if sense != rising:
+                continue
+            value = lookup(*table(library, _group(timing, name)), slew * 1e9, load * 1e12) * 1e-9
+            rows.append((f"{related}-{pin} {name}", slew, load, value, pick[key]))
+    constraints = {"setup": ("setup_falling", "D"), "hold": ("hold_falling", "D"), "pulse": ("min_pulse_width", "CLK")}
+    for task, result in results.items():
+        if task.kind not in constraints:
+            continue
+        timing_type, pin = constraints[task.kind]
+        timing = _timing(cell_group, pin, "CLK", (timing_type,))
+        if task.kind == "pulse":
+            grid = table(library, _group(timing, "rise_constraint"))
+            for slew, simulated in result["values"].items():
+                expected = lookup(*grid, slew * 1e9) * 1e-9
+                rows.append((f"CLK pulse width (D={task.args[0]})", slew, 0.0, expected, simulated))
+        else:
+            name = "rise_constraint" if task.args[0] else "fall_constraint"
+            grid = table(library, _group(timing, name))
+            for (data_slew, clock_slew), simulated in result["values"].items():
+                expected = lookup(*grid, data_slew * 1e9, clock_slew * 1e9) * 1e-9
+                rows.append((f"D {task.kind} {name}", data_slew, clock_slew, expected, simulated))
+    return rows
+
+
+def verdict(expected, simulated):
+    error = expected - simulated
+    return abs(error) <= max(TOLERANCE * abs(simulated), FLOOR), error
+
+
+def main(argv=None):
+    from .pool import run_tasks
+
+    parser = argparse.ArgumentParser(prog="python -m ucml.characterise.between")
+    parser.add_argument("--config", default=str(CONFIG))
+    parser.add_argument("--lib", default="build/lib")
+    parser.add_argument("--runs", default="build/between")
+    parser.add_argument("--corner", action="append", default=[])
+    parser.add_argument("--cell", action="append", default=[])
+    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    args = parser.parse_args(argv)
+    try:
+        config = read_config(args.config)
+        locked = corners(config)
+        cells = {name: cell for name, cell in logic_cells(config).items() if name in KINDS}
+        chosen_corners = args.corner or list(locked)
+        chosen_cells = args.cell or sorted(cells)
+        for name in chosen_corners:
+            if name not in locked:
+                raise CharacteriseError(f"corner {name} is not a locked corner")
+        for name in chosen_cells:
+            if name not in cells:
+                raise CharacteriseError(f"cell {name} is not a logic cell of the library")
+        entries = [(task, cells[name], locked[corner], KINDS[name]) for corner in chosen_corners
+                   for name in chosen_cells for task in shifted(KINDS[name], cells[name], locked[corner])]
+        print(f"simulating {len(entries)} tasks between the index points", flush=True)
+        begin = time.time()
+        results, spent = run_tasks(entries, args.jobs, args.runs)
+        misses = 0
+        print("| corner | cell | table | points | worst error | at slew, load or clock slew | within 5% or 2 ps |")
+        print("|---|---|---|---|---|---|---|")
+        for corner in chosen_corners:
+            library = read(Path(args.lib) / f"ucml_{corner}.lib")
+            for name in chosen_cells:
+                own = {task: result for task, result in results.items() if task.corner == corner and task.cell == name}
+                rows = compare(library, cells[name], own)
+                for label in dict.fromkeys(row[0] for row in rows):
+                    mine = [row for row in rows if row[0] == label]
+                    judged = [(verdict(row[3], row[4]), row) for row in mine]
+                    (ok, error), row = max(judged, key=lambda item: abs(item[0][1]) / max(abs(item[1][4]), FLOOR))
+                    bad = sum(1 for (passed, _), _ in judged if not passed)
+                    misses += bad
+                    share = 100 * error / row[4] if row[4] else float("inf")
+                    where = f"{row[1] * 1e12:.1f} ps, {row[2] * 1e15:.1f} fF" if "constraint" not in label and "pulse" not in label \
+                        else f"{row[1] * 1e12:.1f} ps, {row[2] * 1e12:.1f} ps"
+                    print(f"| {corner} | {name} | {label} | {len(mine)} | {error * 1e12:+.2f} ps ({share:+.1f}%) | {where} | "
+                          f"{'yes' if not bad else f'no, {bad} points'} |")
+        for corner, figures in spent.items():
+            print(f"{corner}: {figures['runs']} ngspice runs, {figures['seconds'] / 60:.1f} core-minutes")
+        print(f"took {time.time() - begin:.0f} s; {misses} points outside 5% or 2 ps")
+        return 1 if misses else 0
+    except CharacteriseError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
