@@ -1,4 +1,4 @@
-# Made by make (python -m ucml.build); do not edit
+# Made by make cells (python -m ucml.build); do not edit
 VERSION 5.8 ;
 BUSBITCHARS "[]" ;
 DIVIDERCHAR "/" ;

@@ -540,7 +540,7 @@ def test_mux_tasks(cells, typical):
             arcs_by_pin.setdefault(task.args[0], set()).add(task.args[1])
     print({pin: sorted(states) for pin, states in arcs_by_pin.items()})
     assert {pin: len(states) for pin, states in arcs_by_pin.items()} == {"A0": 2, "A1": 2, "S": 2}
-    assert len(tasks) == 6 * len(arcs.SLEWS) + 1
+    assert len(tasks) == 6 + 1
 
 
 # Command line

@@ -9,6 +9,8 @@ DIRECTIONS = {
     "CLK": "INPUT", "CLK_N": "INPUT", "IREF": "INPUT",
     "Y": "OUTPUT", "Y_N": "OUTPUT", "Q": "OUTPUT", "Q_N": "OUTPUT",
 }
+# ucml_bias drives the bias track that every other cell only reads
+OWN_DIRECTIONS = {"ucml_bias": {"VBN": "OUTPUT"}}
 SUPPLIES = {"VDD": "POWER", "VSS": "GROUND"}
 METALS = ("Metal1", "Metal2", "Metal3")
 
@@ -32,7 +34,7 @@ def _header(command):
 
 def write_site_lef(rules, path):
     template = Template(rules)
-    lines = _header("make (python -m ucml.build)") + [
+    lines = _header("make cells (python -m ucml.build)") + [
         "",
         "SITE ucml_site",
         "  CLASS CORE ;",
@@ -58,7 +60,7 @@ def write_cell_lef(canvas, path):
             for polygon in shapes.each():
                 if polygon.bbox().contains(point):
                     pins.setdefault(text.text_string, []).append((metal, polygon.bbox()))
-    lines = _header("make (python -m ucml.build)") + [
+    lines = _header("make cells (python -m ucml.build)") + [
         "",
         f"MACRO {name}",
         "  CLASS BLOCK ;",
@@ -68,7 +70,7 @@ def write_cell_lef(canvas, path):
         "  SITE ucml_site ;",
     ]
     for net in sorted(pins):
-        direction = "INOUT" if net in SUPPLIES else DIRECTIONS.get(net, "INPUT")
+        direction = "INOUT" if net in SUPPLIES else OWN_DIRECTIONS.get(name, {}).get(net, DIRECTIONS.get(net, "INPUT"))
         lines += [f"  PIN {net}", f"    DIRECTION {direction} ;"]
         if net in SUPPLIES:
             lines.append(f"    USE {SUPPLIES[net]} ;")

@@ -9,7 +9,7 @@ module ucml_buf_x1 (A, A_N, Y, Y_N);
 
   // specify block written by make lib (python -m ucml.characterise.verilog) from ucml_typ_1p20V_25C
   specify
-    (A => Y) = (41, 45);
-    (A => Y_N) = (41, 45);
+    (A => Y) = (42, 45);
+    (A => Y_N) = (42, 45);
   endspecify
 endmodule

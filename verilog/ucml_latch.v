@@ -13,11 +13,11 @@ module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N);
 
   // specify block written by make lib (python -m ucml.characterise.verilog) from ucml_typ_1p20V_25C
   specify
-    (D => Q) = (109, 93);
-    (posedge CLK => (Q : D)) = (123, 145);
+    (D => Q) = (110, 93);
+    (posedge CLK => (Q : D)) = (124, 146);
     (D => Q_N) = (109, 93);
-    (posedge CLK => (Q_N : D)) = (123, 145);
-    $setuphold(negedge CLK, D, 74, -38);
-    // least CLK pulse width 156 ps, in the Liberty only
+    (posedge CLK => (Q_N : D)) = (124, 146);
+    $setuphold(negedge CLK, D, 77, -38);
+    // least CLK pulse width 152 ps, in the Liberty only
   endspecify
 endmodule

@@ -7,7 +7,7 @@ from .bench import SLEW_SHARE, START, Drive, Window, charges, moved, operating, 
 
 # Index of every delay table: input slew (20-80%) and output load, in s and F
 SLEWS = (10e-12, 25e-12, 45e-12, 70e-12, 100e-12, 140e-12, 200e-12, 280e-12)
-LOADS = (5e-15, 10e-15, 20e-15, 40e-15, 80e-15, 120e-15)
+LOADS = (5e-15, 10e-15, 15e-15, 20e-15, 30e-15, 40e-15, 80e-15, 120e-15)
 # Load of one ucml_buf_x1 input, rounded to the nearest index point
 FANOUT_LOAD = 30e-15
 HOLD_LOAD = 1e-18
@@ -20,6 +20,9 @@ LIMIT = 1e-9
 JUDGE_AFTER = 0.4e-9
 # Time for the supply to settle after a step, because the bias filter on VBN recovers slowly
 SETTLE = 3e-9
+VALUES = (1, 0)
+PULSE_DATA_SLEW = 30e-12
+DWELL = 2e-9
 QUIET = 20e-12
 SHORT = 300e-12
 
@@ -67,17 +70,18 @@ def worst(candidates, key="delay"):
     return best
 
 
-# Search the least passing value of a monotonic check: doubling steps to a bracket, then halves
-def boundary(check, start=0.0, step=16e-12, resolution=RESOLUTION, limit=LIMIT, what="constraint"):
+# Search the least passing value of a monotonic check: doubling steps to a bracket, then halves.
+# The search yields each probe and is sent its verdict, so that several can share ngspice runs.
+def search(start=0.0, step=16e-12, resolution=RESOLUTION, limit=LIMIT, what="constraint"):
     probe = start
-    if check(start):
+    if (yield start):
         low, high = None, start
         while low is None:
             probe -= step
             step *= 2
             if probe < -limit:
                 raise CharacteriseError(f"{what}: the cell still works at {probe * 1e12:.1f} ps")
-            if check(probe):
+            if (yield probe):
                 high = probe
             else:
                 low = probe
@@ -88,17 +92,41 @@ def boundary(check, start=0.0, step=16e-12, resolution=RESOLUTION, limit=LIMIT, 
             step *= 2
             if probe > limit:
                 raise CharacteriseError(f"{what}: the cell still fails at {probe * 1e12:.1f} ps")
-            if check(probe):
+            if (yield probe):
                 high = probe
             else:
                 low = probe
     while high - low > resolution:
         middle = 0.5 * (low + high)
-        if check(middle):
+        if (yield middle):
             high = middle
         else:
             low = middle
     return high
+
+
+# Run several searches in step, giving each round's probes to one check of them all
+def lockstep(searches, check_all):
+    probes = [next(one) for one in searches]
+    results = [None] * len(searches)
+    active = list(range(len(searches)))
+    while active:
+        verdicts = check_all([(index, probes[index]) for index in active])
+        still = []
+        for index, verdict in zip(active, verdicts):
+            try:
+                probes[index] = searches[index].send(bool(verdict))
+                still.append(index)
+            except StopIteration as finished:
+                results[index] = finished.value
+        active = still
+    return results
+
+
+def boundary(check, start=0.0, step=16e-12, resolution=RESOLUTION, limit=LIMIT, what="constraint"):
+    (found,) = lockstep([search(start, step, resolution, limit, what)],
+                        lambda probes: [check(probe) for _, probe in probes])
+    return found
 
 
 class Combinational:
@@ -114,39 +142,47 @@ class Combinational:
             for function in self.functions.values():
                 states.update(tuple(sorted(state.items())) for state in side_states(cell.inputs, function, pin))
             for state in sorted(states):
-                for slew in SLEWS:
-                    found.append(Task(cell.name, corner.name, "arc", (pin, state, slew)))
+                found.append(Task(cell.name, corner.name, "arc", (pin, state, SLEWS)))
         found.append(Task(cell.name, corner.name, "states", ()))
         return found
 
     def run(self, task, cell, corner, folder):
         if task.kind == "states":
             return self.states(cell, corner, folder)
-        pin, state, slew = task.args
-        runs = []
-        for load in task.loads:
-            step = phase([slew], [load])
-            drives = {name: Drive(value) for name, value in state}
-            drives[pin] = Drive(0, [START, START + step], slew)
-            runs.append((drives, load, START + step + reach(slew, load)))
+        pin, state, slews = task.args
+        tables, runs = self.edges(folder, cell, corner, {name: value for name, value in state}, pin, slews, task.loads)
+        return self.measure(task.label(), cell, corner, pin, tables, runs)
 
-        # Add a run that holds the input high, for the steady state between the two edges
-        steady = {name: Drive(value) for name, value in state}
-        steady[pin] = Drive(1)
-        tables = simulate(folder, cell, corner, runs + [(steady, task.loads[0], QUIET)])
-        high = operating(tables[-1], cell, 0.0)
+    # Measure each pair of rising and falling runs between the operating points of their starts
+    @staticmethod
+    def measure(label, cell, corner, pin, tables, runs):
         found, caps = [], None
-        for (drives, load, stop), table in zip(runs, tables):
-            low = operating(table, cell, 0.0)
-            edges = drives[pin].edges
-            windows = [Window(edges[0], edges[1], drives[pin].middle(edges[0]), edges[0] + reach(slew, load), low, high),
-                       Window(edges[1], stop, drives[pin].middle(edges[1]), stop, high, low)]
-            found += [{**response, "load": load} for response in responses(table, cell, corner, windows)]
+        for index in range(0, len(runs), 2):
+            rise, fall = tables[index], tables[index + 1]
+            low, high = operating(rise, cell, 0.0), operating(fall, cell, 0.0)
+            for number, (table, before, after) in enumerate(((rise, low, high), (fall, high, low))):
+                drives, load, stop = runs[index + number]
+                window = Window(START, stop, drives[pin].middle(START), stop, before, after)
+                found += [{**response, "edge": number, "load": load, "slew_in": drives[pin].slew}
+                          for response in responses(table, cell, corner, [window])]
             if caps is None:
-                caps = [charges(table, cell, corner, pin, window.start, window.end) for window in windows]
+                caps = [charges(table, cell, corner, pin, START, runs[index + number][2])
+                        for number, table in enumerate((rise, fall))]
         if not any(response["pin"] in cell.outputs for response in found):
-            raise CharacteriseError(f"{task.label()}: no output switches")
+            raise CharacteriseError(f"{label}: no output switches")
         return {"responses": found, "rise_cap": caps[0], "fall_cap": caps[1]}
+
+    # Run one rising and one falling edge of an input for each load, each from its own operating point
+    @staticmethod
+    def edges(folder, cell, corner, state, pin, slews, loads):
+        runs = []
+        for slew in slews:
+            for load in loads:
+                for initial in (0, 1):
+                    drives = {name: Drive(value) for name, value in state.items()}
+                    drives[pin] = Drive(initial, [START], slew)
+                    runs.append((drives, load, START + reach(slew, load, 2.5)))
+        return simulate(folder, cell, corner, runs), runs
 
     # Read the supply at the operating point of every input vector
     def states(self, cell, corner, folder):
@@ -166,14 +202,11 @@ class Latch:
 
     def tasks(self, cell, corner):
         found = []
-        for slew in SLEWS:
-            found.append(Task(cell.name, corner.name, "clock", (slew,)))
-            found.append(Task(cell.name, corner.name, "data", (slew,)))
+        found.append(Task(cell.name, corner.name, "clock", (SLEWS,)))
+        found.append(Task(cell.name, corner.name, "data", (SLEWS,)))
         for kind in ("setup", "hold"):
-            for value in (1, 0):
-                found.append(Task(cell.name, corner.name, kind, (value, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)))
-        for value in (1, 0):
-            found.append(Task(cell.name, corner.name, "pulse", (value, CONSTRAINT_SLEWS)))
+            found.append(Task(cell.name, corner.name, kind, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)))
+        found.append(Task(cell.name, corner.name, "pulse", (CONSTRAINT_SLEWS,)))
         found.append(Task(cell.name, corner.name, "states", ()))
         return found
 
@@ -187,15 +220,16 @@ class Latch:
         return self.constraint(task, cell, corner, folder)
 
     # Store 1, close, take 0 at the next rising clock, then 1 again; D moves only while the latch holds
-    def clock(self, cell, corner, folder, slew, loads):
+    def clock(self, cell, corner, folder, slews, loads):
         runs = []
-        for load in loads:
-            step = phase([slew], [load])
-            # Let the bias settle after each D step, so that the clock edges start from a steady hold
-            data_edges = [START + SHORT, START + 2 * SHORT + SETTLE + step]
-            clock_edges = [START, data_edges[0] + SETTLE, data_edges[0] + SETTLE + step, data_edges[1] + SETTLE]
-            drives = {self.enable: Drive(1, clock_edges, slew), self.data: Drive(1, data_edges, 30e-12)}
-            runs.append((drives, load, clock_edges[-1] + reach(slew, load)))
+        for slew in slews:
+            for load in loads:
+                step = reach(slew, load)
+                # Let the bias settle after each D step, so that the clock edges start from a steady hold
+                data_edges = [START + SHORT, START + 2 * SHORT + DWELL + step]
+                clock_edges = [START, data_edges[0] + DWELL, data_edges[0] + DWELL + step, data_edges[1] + DWELL]
+                drives = {self.enable: Drive(1, clock_edges, slew), self.data: Drive(1, data_edges, 30e-12)}
+                runs.append((drives, load, clock_edges[-1] + reach(slew, load)))
         steady = {self.enable: Drive(1), self.data: Drive(0)}
         tables = simulate(folder, cell, corner, runs + [(steady, loads[0], QUIET)])
         low = operating(tables[-1], cell, 0.0)
@@ -204,9 +238,10 @@ class Latch:
             clock = drives[self.enable]
             edges = clock.edges
             start = operating(table, cell, 0.0)
-            windows = [Window(edges[1], edges[2], clock.middle(edges[1]), edges[1] + reach(slew, load), after=low),
+            windows = [Window(edges[1], edges[2], clock.middle(edges[1]), edges[1] + reach(clock.slew, load), after=low),
                        Window(edges[3], stop, clock.middle(edges[3]), stop, after=start)]
-            found += [{**response, "load": load} for response in responses(table, cell, corner, windows)]
+            found += [{**response, "load": load, "slew_in": clock.slew}
+                      for response in responses(table, cell, corner, windows)]
 
         # Read the clock's capacitance from the first run
         (drives, _, _), table = runs[0], tables[0]
@@ -232,81 +267,85 @@ class Latch:
         return {"states": [{"state": state, "current": supply_current(table, at)}
                            for (state, at), table in zip(marks, tables)]}
 
-    def transparent(self, cell, corner, folder, slew, loads):
-        runs = []
-        for load in loads:
-            step = phase([slew], [load])
-            drives = {self.enable: Drive(1), self.data: Drive(0, [START, START + step], slew)}
-            runs.append((drives, load, START + step + reach(slew, load)))
-        steady = {self.enable: Drive(1), self.data: Drive(1)}
-        tables = simulate(folder, cell, corner, runs + [(steady, loads[0], QUIET)])
-        high = operating(tables[-1], cell, 0.0)
-        found, caps = [], None
-        for (drives, load, stop), table in zip(runs, tables):
-            data = drives[self.data]
-            edges = data.edges
-            low = operating(table, cell, 0.0)
-            windows = [Window(edges[0], edges[1], data.middle(edges[0]), edges[0] + reach(slew, load), low, high),
-                       Window(edges[1], stop, data.middle(edges[1]), stop, high, low)]
-            found += [{**response, "load": load} for response in responses(table, cell, corner, windows)]
-            if caps is None:
-                caps = [charges(table, cell, corner, self.data, window.start, window.end) for window in windows]
-        return {"responses": found, "rise_cap": caps[0], "fall_cap": caps[1]}
+    def transparent(self, cell, corner, folder, slews, loads):
+        tables, runs = Combinational.edges(folder, cell, corner, {self.enable: 1}, self.data, slews, loads)
+        return Combinational.measure(f"{cell.name} data", cell, corner, self.data, tables, runs)
 
-    # Search each grid point in turn, starting from the last point's result
+    # Search each grid point in turn for both data values together, each from its last result
     def constraint(self, task, cell, corner, folder):
-        value = task.args[0]
-        if task.kind == "pulse":
-            points = [(30e-12, slew) for slew in task.args[1]]
+        kind = task.kind
+        if kind == "pulse":
+            points = [(PULSE_DATA_SLEW, slew) for slew in task.args[0]]
         else:
-            points = [(data, clock) for data in task.args[1] for clock in task.args[2]]
-        start = {"setup": 50e-12, "hold": -40e-12, "pulse": 90e-12}[task.kind]
+            points = [(data, clock) for data in task.args[0] for clock in task.args[1]]
+        starts = [{"setup": 50e-12, "hold": -40e-12, "pulse": 90e-12}[kind]] * 2
         step = 16e-12
-        resolution = RESOLUTION / 2 if task.kind == "hold" else RESOLUTION
+        resolution = RESOLUTION / 2 if kind == "hold" else RESOLUTION
         found = {}
         for data_slew, clock_slew in points:
-            check = self.check(task.kind, value, data_slew, clock_slew, cell, corner, folder)
-            start = boundary(check, start, step, resolution, what=f"{task.label()} at {data_slew * 1e12:g}/{clock_slew * 1e12:g} ps")
-            step = 4e-12
-            found[clock_slew if task.kind == "pulse" else (data_slew, clock_slew)] = start
+            where = f"{task.label()} at {data_slew * 1e12:g}/{clock_slew * 1e12:g} ps"
+            searches = [search(starts[index], step, resolution, what=f"{where}, D {value}")
+                        for index, value in enumerate(VALUES)]
+            check_all = self.checks(kind, data_slew, clock_slew, cell, corner, folder)
+            starts = lockstep(searches, lambda probes: check_all([(VALUES[index], offset) for index, offset in probes]))
+            step = 2e-12
+            for value, result in zip(VALUES, starts):
+                found[(value, clock_slew) if kind == "pulse" else (value, data_slew, clock_slew)] = result
         return {"values": found}
 
-    # Build the pass or fail run of one constraint at one offset
-    def check(self, kind, value, data_slew, clock_slew, cell, corner, folder):
+    # Lay out one constraint run: the drives, load and stop time, and the value that must be stored
+    def plan(self, kind, value, data_slew, clock_slew, offset):
         clock_ramp = clock_slew / SLEW_SHARE
         data_ramp = data_slew / SLEW_SHARE
         first = START + max(clock_ramp, data_ramp)
         # Judge a hold at no load, where the outputs move most, and the rest at a fan-out of one
         load = HOLD_LOAD if kind == "hold" else FANOUT_LOAD
+        if kind == "pulse":
+            opening = first + SHORT
+            closing = opening + offset
+            clock = Drive(1, [START, opening - clock_ramp / 2, closing - clock_ramp / 2], clock_slew)
+            data = Drive(value ^ 1, [first + SHORT / 2], data_slew)
+            return {self.enable: clock, self.data: data}, load, closing + JUDGE_AFTER, value
 
-        def run(offset):
+        # Place the clock's closing edge and the data edge by their middles, the earlier one first
+        later = offset if kind == "hold" else -offset
+        closing = first + max(0.0, -later)
+        moving = closing + later
+        clock = Drive(1, [closing - clock_ramp / 2], clock_slew)
+        data = Drive(value ^ 1, [moving - data_ramp / 2], data_slew)
+        expected = value if kind == "setup" else value ^ 1
+        return {self.enable: clock, self.data: data}, load, max(closing, moving) + JUDGE_AFTER, expected
+
+    @staticmethod
+    def judge(table, cell, kind, expected, stop):
+        start = stored(table, cell, START - 1e-12)
+        final = stored(table, cell, stop - 1e-12)
+        wanted = 1 if expected else -1
+        if kind == "hold":
+            return final * wanted >= 0.5 * abs(start) and moved(table, cell, START - 1e-12) <= HOLD_MOVE * abs(start)
+        return final * wanted >= 0.5 * abs(start)
+
+    # Check several values and offsets of one constraint in one ngspice run
+    def checks(self, kind, data_slew, clock_slew, cell, corner, folder):
+        def check_all(probes):
             # Fail a pulse of no width without a run, because its closing edge would come before its opening one
-            if kind == "pulse" and offset <= 0:
-                return False
-            if kind == "pulse":
-                opening = first + SHORT
-                closing = opening + offset
-                clock = Drive(1, [START, opening - clock_ramp / 2, closing - clock_ramp / 2], clock_slew)
-                data = Drive(value ^ 1, [first + SHORT / 2], data_slew)
-                expected, stop = value, closing + JUDGE_AFTER
-            else:
-                # Place the clock's closing edge and the data edge by their middles, the earlier one first
-                later = offset if kind == "hold" else -offset
-                closing = first + max(0.0, -later)
-                moving = closing + later
-                clock = Drive(1, [closing - clock_ramp / 2], clock_slew)
-                data = Drive(value ^ 1, [moving - data_ramp / 2], data_slew)
-                expected = value if kind == "setup" else value ^ 1
-                stop = max(closing, moving) + JUDGE_AFTER
-            (table,) = simulate(folder, cell, corner, [({self.enable: clock, self.data: data}, load, stop)])
-            start = stored(table, cell, START - 1e-12)
-            final = stored(table, cell, stop - 1e-12)
-            wanted = 1 if expected else -1
-            if kind == "hold":
-                return final * wanted >= 0.5 * abs(start) and moved(table, cell, START - 1e-12) <= HOLD_MOVE * abs(start)
-            return final * wanted >= 0.5 * abs(start)
+            verdicts = [False if kind == "pulse" and offset <= 0 else None for _, offset in probes]
+            plans = [self.plan(kind, value, data_slew, clock_slew, offset)
+                     for (value, offset), verdict in zip(probes, verdicts) if verdict is None]
+            if plans:
+                tables = iter(simulate(folder, cell, corner, [(drives, load, stop) for drives, load, stop, _ in plans]))
+                plans = iter(plans)
+                for index, verdict in enumerate(verdicts):
+                    if verdict is None:
+                        _, _, stop, expected = next(plans)
+                        verdicts[index] = self.judge(next(tables), cell, kind, expected, stop)
+            return verdicts
 
-        return run
+        return check_all
+
+    def check(self, kind, value, data_slew, clock_slew, cell, corner, folder):
+        check_all = self.checks(kind, data_slew, clock_slew, cell, corner, folder)
+        return lambda offset: check_all([(value, offset)])[0]
 
 
 # ucml_bias and ucml_tap have no timing and stay out of the libraries; their benches judge them

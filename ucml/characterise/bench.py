@@ -9,8 +9,8 @@ from . import spice
 from .waves import crossing, edge, integral, value_at
 
 SLEW_SHARE = 0.6
-TSTEP = "5p"
-TMAX = "10p"
+TSTEP = "10p"
+TMAX = "40p"
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 START = 100e-12
 EXTRACTED = Path("build/extracted")
@@ -131,8 +131,8 @@ def phase(slews, loads):
 
 
 # Time for an output to pass 80% of its swing, when its final level is known from elsewhere
-def reach(slew, load):
-    return slew / SLEW_SHARE + 3 * 1.6e3 * (load + 25e-15) + 100e-12
+def reach(slew, load, spans=3.5):
+    return slew / SLEW_SHARE + spans * 1.6e3 * (load + 40e-15) + 120e-12
 
 
 # Read the levels of every output and the supply current of a run at a time

@@ -25,19 +25,14 @@ def shifted(kind, cell, corner):
     found = []
     for task in kind.tasks(cell, corner):
         if task.kind == "arc":
-            pin, state, slew = task.args
-            if slew == SLEWS[0]:
-                found += [Task(task.cell, task.corner, "arc", (pin, state, middle), middles(LOADS))
-                          for middle in middles(SLEWS)]
+            pin, state, _ = task.args
+            found.append(Task(task.cell, task.corner, "arc", (pin, state, middles(SLEWS)), middles(LOADS)))
         elif task.kind in ("clock", "data"):
-            if task.args[0] == SLEWS[0]:
-                found += [Task(task.cell, task.corner, task.kind, (middle,), middles(LOADS))
-                          for middle in middles(SLEWS)]
+            found.append(Task(task.cell, task.corner, task.kind, (middles(SLEWS),), middles(LOADS)))
         elif task.kind in ("setup", "hold"):
-            found.append(Task(task.cell, task.corner, task.kind,
-                              (task.args[0], middles(CONSTRAINT_SLEWS), middles(CONSTRAINT_SLEWS))))
+            found.append(Task(task.cell, task.corner, task.kind, (middles(CONSTRAINT_SLEWS), middles(CONSTRAINT_SLEWS))))
         elif task.kind == "pulse":
-            found.append(Task(task.cell, task.corner, "pulse", (task.args[0], middles(CONSTRAINT_SLEWS))))
+            found.append(Task(task.cell, task.corner, "pulse", (middles(CONSTRAINT_SLEWS),)))
     return found
 
 
@@ -60,18 +55,17 @@ def compare(library, cell, results):
     for task, result in results.items():
         if task.kind in ("arc", "clock", "data"):
             related = task.args[0] if task.kind == "arc" else {"clock": "CLK", "data": "D"}[task.kind]
-            slew = task.args[-1]
             for item in result["responses"]:
-                delays.setdefault((related, task.kind, item["pin"], item["rising"], slew, item["load"]), []).append(item)
+                key = (related, task.kind, item["pin"], item["rising"], item["slew_in"], item["load"])
+                delays.setdefault(key, []).append(item)
     for (related, kind, pin, rising, slew, load), items in sorted(delays.items()):
-        pick = worst(items)
         kinds = ("rising_edge",) if kind == "clock" else ("combinational",)
         timing = _timing(cell_group, pin, related, kinds)
         for name, (key, sense) in DELAYS.items():
             if sense != rising:
                 continue
             value = lookup(*table(library, _group(timing, name)), slew * 1e9, load * 1e12) * 1e-9
-            rows.append((f"{related}-{pin} {name}", slew, load, value, pick[key]))
+            rows.append((f"{related}-{pin} {name}", slew, load, value, worst(items, key)[key]))
     constraints = {"setup": ("setup_falling", "D"), "hold": ("hold_falling", "D"), "pulse": ("min_pulse_width", "CLK")}
     for task, result in results.items():
         if task.kind not in constraints:
@@ -80,16 +74,19 @@ def compare(library, cell, results):
         timing = _timing(cell_group, pin, "CLK", (timing_type,))
         if task.kind == "pulse":
             grid = table(library, _group(timing, "rise_constraint"))
-            for slew, simulated in result["values"].items():
+            for (value, slew), simulated in result["values"].items():
                 expected = lookup(*grid, slew * 1e9) * 1e-9
-                rows.append((f"CLK pulse width (D={task.args[0]})", slew, 0.0, expected, simulated))
+                rows.append((f"CLK pulse width (D={value})", slew, 0.0, expected, simulated))
         else:
-            name = "rise_constraint" if task.args[0] else "fall_constraint"
-            grid = table(library, _group(timing, name))
-            for (data_slew, clock_slew), simulated in result["values"].items():
-                expected = lookup(*grid, data_slew * 1e9, clock_slew * 1e9) * 1e-9
+            for (value, data_slew, clock_slew), simulated in result["values"].items():
+                name = "rise_constraint" if value else "fall_constraint"
+                expected = lookup(*table(library, _group(timing, name)), data_slew * 1e9, clock_slew * 1e9) * 1e-9
                 rows.append((f"D {task.kind} {name}", data_slew, clock_slew, expected, simulated))
     return rows
+
+
+def excess(expected, simulated):
+    return abs(expected - simulated) / max(TOLERANCE * abs(simulated), FLOOR)
 
 
 def verdict(expected, simulated):
@@ -136,7 +133,7 @@ def main(argv=None):
                 for label in dict.fromkeys(row[0] for row in rows):
                     mine = [row for row in rows if row[0] == label]
                     judged = [(verdict(row[3], row[4]), row) for row in mine]
-                    (ok, error), row = max(judged, key=lambda item: abs(item[0][1]) / max(abs(item[1][4]), FLOOR))
+                    (ok, error), row = max(judged, key=lambda item: excess(*item[1][3:5]))
                     bad = sum(1 for (passed, _), _ in judged if not passed)
                     misses += bad
                     share = 100 * error / row[4] if row[4] else float("inf")

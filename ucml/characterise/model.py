@@ -36,9 +36,10 @@ def _grid(responses, pin, rising, slews=SLEWS, loads=LOADS, what=""):
             if not found:
                 sense = "rise" if rising else "fall"
                 raise CharacteriseError(f"{what}: no {pin} {sense} at {slew * 1e12:g} ps and {load * 1e15:g} fF")
+            # Take the delay and energy of the slowest side state, and the slowest slew of any
             pick = worst(found)
             rows[0].append(pick["delay"])
-            rows[1].append(pick["slew"])
+            rows[1].append(worst(found, "slew")["slew"])
             rows[2].append(pick["energy"])
         delay.append(rows[0])
         transition.append(rows[1])
@@ -108,7 +109,7 @@ def build(cell, corner, kind, area, results):
 
     if isinstance(kind, Combinational):
         for pin in cell.inputs:
-            responses = [{**item, "slew_in": task.args[2]} for task, result in results.items()
+            responses = [item for task, result in results.items()
                          if task.kind == "arc" and task.args[0] == pin for item in result["responses"]]
             timings, power = _arc_timings(cell, responses, pin, "combinational",
                                           lambda item: item["edge"] == 0, f"{cell.name} {pin}")
@@ -128,7 +129,7 @@ def build(cell, corner, kind, area, results):
         model.pins[kind.enable]["clock"] = True
         for task_kind, related, timing_type in (("data", kind.data, "combinational"),
                                                  ("clock", kind.enable, "rising_edge")):
-            responses = [{**item, "slew_in": task.args[0]} for task, result in results.items()
+            responses = [item for task, result in results.items()
                          if task.kind == task_kind for item in result["responses"]]
             timings, power = _arc_timings(cell, responses, related, timing_type,
                                           lambda item: item["edge"] == 0, f"{cell.name} {related}")
@@ -140,12 +141,12 @@ def build(cell, corner, kind, area, results):
         for task_kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
             tables = {}
             for value, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                values = results[_find(results, task_kind, (value, CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))]["values"]
-                tables[name] = [[values[(data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
+                values = results[_find(results, task_kind, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))]["values"]
+                tables[name] = [[values[(value, data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
                                 for data_slew in CONSTRAINT_SLEWS]
             model.timings.append(Timing(kind.data, kind.enable, timing_type, "", tables))
-        pulses = [results[_find(results, "pulse", (value, CONSTRAINT_SLEWS))]["values"] for value in (1, 0)]
-        widths = [max(values[slew] for values in pulses) for slew in CONSTRAINT_SLEWS]
+        pulses = results[_find(results, "pulse", (CONSTRAINT_SLEWS,))]["values"]
+        widths = [max(pulses[(value, slew)] for value in (1, 0)) for slew in CONSTRAINT_SLEWS]
         model.timings.append(Timing(kind.enable, kind.enable, "min_pulse_width", "", {"rise_constraint": [widths]}))
         _capacitance(model, cell, [result for task, result in results.items() if task.kind in ("data", "clock")])
         (states,) = [result["states"] for task, result in results.items() if task.kind == "states"]

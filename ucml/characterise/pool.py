@@ -21,7 +21,7 @@ def _run(task, cell, corner, kind):
     try:
         result = kind.run(task, cell, corner, _folder)
     except CharacteriseError as error:
-        return task, None, str(error), spice.RUNS, time.time() - begin
+        return task, None, f"{task.label()}: {error}", spice.RUNS, time.time() - begin
     return task, result, None, spice.RUNS, time.time() - begin
 
 
