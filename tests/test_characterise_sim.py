@@ -258,10 +258,7 @@ def test_select_levels_settled(select_slow):
     "cell_rise",
     "cell_fall",
     "rise_transition",
-    pytest.param("fall_transition", marks=pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        "the grid is too coarse in load for the fall slew: ngspice gives 59.75 ps at 65 ps and 22 fF, "
-        "the bilinear lookup 65.37 ps (+9.4%), while ngspice agrees with the four grid points around it "
-        "within 0.6%"))),
+    "fall_transition",
 ])
 def test_buf_x1_between_grid_points(between, kind):
     lib = library("typ_1p20V_25C")
@@ -347,22 +344,16 @@ def test_mux2_select_capacitance(select_capacitance, edge):
     assert within(measured, expected, 0.10, 0)
 
 
-def unsettled(value, measured):
-    return pytest.mark.xfail(strict=True, raises=AssertionError, reason=(
-        f"the Liberty holds {value} uW, which the supply gives 300 ps after the input step of the state run, "
-        f"before it settles; the operating point gives {measured} uW"))
-
-
 # ucml_mux2 leakage at slow_1p08V_125C in each state, from the operating point
 @pytest.mark.parametrize("state", [
     "000",
-    pytest.param("001", marks=unsettled(381.063, 391.021)),
-    pytest.param("010", marks=unsettled(396.137, 391.169)),
+    "001",
+    "010",
     "011",
-    pytest.param("100", marks=unsettled(400.106, 391.169)),
-    pytest.param("101", marks=unsettled(396.74, 391.169)),
-    pytest.param("110", marks=unsettled(381.39, 391.021)),
-    pytest.param("111", marks=unsettled(381.823, 391.021)),
+    "100",
+    "101",
+    "110",
+    "111",
 ])
 def test_mux2_leakage(leakage, state):
     lib = library("slow_1p08V_125C")

@@ -25,13 +25,14 @@ CI runs `make` and requires a clean work tree afterwards, and signoff's `rebuilt
 | input | the true pin and its complement ramp oppositely, straight, between VDD - 0.35 V and VDD - 0.03 V |
 | input slew | the 20% to 80% time of that ramp, so the whole ramp takes slew / 0.6 |
 | load | every output carries the table's load to ground |
-| steady levels | the operating point of each state; a latch holding is read 3 ns after its last input step |
+| start | every edge of a combinational arc, and of D while the latch is transparent, starts from the operating point of its state, one ngspice transient an edge; a clock edge of the latch comes 2 ns after the last D step while the latch holds |
+| steady levels | the operating points of the states before and after the edge |
 | delay | from the input's middle to 50% of the output's own swing between its steady levels |
 | output slew | from 20% to 80% of that swing |
 | side states | every state of the other inputs in which the input decides the output; the table takes the slowest delay and the slowest slew |
 | simulator | ngspice with `method=gear`, `reltol=1e-3` and `trtol=0.15`, points written every 5 ps and no time step above 10 ps |
 
-The steady levels come from operating points because the bias filter of ucml_bias recovers slowly from the kick that an input edge gives the tail nodes. 300 ps after an edge the supply current of ucml_mux2 is still up to 10 uA from its final value, and an output level up to 15 mV, which moves the 50% point of a two-level cell by several picoseconds.
+Each edge starts from an operating point because the bias filter of ucml_bias recovers slowly from the kick that an input edge gives the tail nodes. 300 ps after an edge the supply current of ucml_mux2 is still up to 10 uA from its final value, and an output level up to 15 mV. A second edge 1 ns after the first came out 10 ps faster than the same edge from rest (ucml_mux2 A0 to Y_N at slow_1p08V_125C, 100 ps and 40 fF), which signoff's own run of that edge showed.
 
 ## Figures for a CML cell
 
@@ -42,7 +43,7 @@ Each differential pair is two Liberty pins. The function and every arc belong to
 | `cell_rise`, `cell_fall` | delay to the output's rise or fall, from the true input's edge; the complement output has its own arcs of the opposite sense |
 | `rise_transition`, `fall_transition` | 20% to 80% of the output's own swing, which is the stated swing of the corner and not a rail-to-rail edge |
 | `capacitance` | charge that the input's source gives over one edge, divided by the 0.32 V legal window, with the partner pin ramping oppositely; the largest over the states tried, and the mean of the rise and fall figures |
-| `leakage_power` | the static power of the cell in one state: VDD times the whole current of the VDD source, which includes the 50 uA reference and ucml_bias; `cell_leakage_power` is the mean over the states |
+| `leakage_power` | the static power of the cell in one state: VDD times the whole current of the VDD source, which includes the 50 uA reference and ucml_bias, at the operating point or, for a holding latch, 3 ns after its last input step; `cell_leakage_power` is the mean over the states |
 | `internal_power` | the supply energy of one edge beyond the static current of the states before and after it, from the input edge until the output has settled to about four time constants |
 
 A CML cell draws its tail current whatever it does, so its power is the static figure, about 430 uW a cell at the typical corner including the bias. A transition only steers that current from one load to the other, and the supply gives a few femtojoules more or less than the static current while it settles. The energy tables hold those small figures, some of them negative. Signoff's `arcs` check would compare them with the load's full-rail CV2, which a reduced-swing output never draws from the supply, so `[models] differs` in `signoff/ucml.toml` states the energy instead of comparing it.
@@ -61,19 +62,33 @@ Setup and pulse width are measured with a load of about one ucml_buf_x1 input on
 
 ## Indices
 
-The delay tables use eight input slews and six loads.
+The delay tables use eight input slews and eight loads.
 
 | index | points |
 |---|---|
 | input slew (ps) | 10, 25, 45, 70, 100, 140, 200, 280 |
-| load (fF) | 5, 10, 20, 40, 80, 120 |
+| load (fF) | 5, 10, 15, 20, 30, 40, 80, 120 |
 | constraint slews of D and CLK (ps) | 10, 30, 70, 160 |
 
 A ucml_buf_x1 input is 23.9 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The slews run from the fastest edge that a buffer gives into a light load to the 270 ps that a ucml_buf_x1 gives into 120 fF. The same range will serve ucml_buf_x4, whose output is faster at each load. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
 
-The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 5 points an arc, and 3 x 3 for the constraints) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
+The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 7 points a table, 3 x 3 for the setup and hold, and 3 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
 
-BETWEEN
+The run at commit 13cdb5e (`python -m ucml.characterise.between`, 126 s on 8 cores, 376 ngspice runs) compared 7,182 points over the three corners, and every one lay within 5% or 2 ps:
+
+| cell | tables | points | largest error |
+|---|---|---|---|
+| ucml_buf_x1 | delay | 588 | +1.9 ps (+2.9%) |
+| ucml_buf_x1 | slew | 588 | +1.8 ps (+7.0%) |
+| ucml_latch | delay | 1,176 | +2.0 ps (+1.7%) |
+| ucml_latch | slew | 1,176 | +4.2 ps (+2.8%) |
+| ucml_latch | setup | 54 | +1.3 ps (+1.5%) |
+| ucml_latch | hold | 54 | +2.0 ps (-5.3%) |
+| ucml_latch | pulse width | 18 | +2.4 ps (+2.3%) |
+| ucml_mux2 | delay | 1,764 | +2.1 ps (+2.3%) |
+| ucml_mux2 | slew | 1,764 | +9.2 ps (+4.9%) |
+
+The largest error of each kind is the one that comes nearest its bound, so a figure over 5% is within 2 ps. A positive error means that the table is slower than the cell, which is the safe side for a delay and a setup. The hold error is positive and is on the safe side too, because the table holds the later (less negative) value.
 
 ## Verilog delays
 
@@ -85,4 +100,12 @@ ucml_bias and ucml_tap are not in the libraries. Signoff requires a capacitance 
 
 ## Cost
 
-COST
+`make lib` at commit 13cdb5e took 140 s on this machine's 8 cores and 16.9 CPU-minutes (16.7 user and 0.3 system), against the 20 core-minutes that the architecture's CI budget gives characterisation at Release 1.
+
+| corner | ngspice runs | core-minutes |
+|---|---|---|
+| typ_1p20V_25C | 203 | 6.3 |
+| slow_1p08V_125C | 199 | 5.6 |
+| slowlowres_1p08V_125C | 203 | 5.1 |
+
+An ngspice run is one process, which simulates every load and slew of one arc, or one round of a constraint search for both data values. The constraint searches take most of the time, because each grid point needs five or six rounds.
