@@ -6,9 +6,12 @@ TYPICAL := typ_1p20V_25C
 
 all: cells lib
 
-# Draw every cell, write its LEF and extract it as signoff does
-cells: $(VENV)/installed
+# Draw every cell and write its LEF
+gds: $(VENV)/installed
 	$(PYTHON) -m ucml.build --out build
+
+# Extract the drawn cells as signoff does
+cells: gds
 	signoff extract signoff/ucml.toml
 
 # Characterise the extracted cells at every locked corner, then the Verilog delays from the typical library
@@ -25,7 +28,7 @@ test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
 # Ring, pair spacing and template checks of the built cells against the committed LEF
-check: cells
+check: gds
 	$(PYTHON) -m ucml.checks --gds build/gds --lef lef
 
 # Create or refresh the project venv when the package's requirements change
@@ -34,4 +37,4 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-.PHONY: all cells lib views test check
+.PHONY: all gds cells lib views test check

@@ -30,9 +30,9 @@ CI runs `make` and requires a clean work tree afterwards, and signoff's `rebuilt
 | delay | from the input's middle to 50% of the output's own swing between its steady levels |
 | output slew | from 20% to 80% of that swing |
 | side states | every state of the other inputs in which the input decides the output; the table takes the slowest delay and the slowest slew |
-| simulator | ngspice with `method=gear`, `reltol=1e-3` and `trtol=0.15`, points written every 5 ps and no time step above 10 ps |
+| simulator | ngspice with `method=gear`, `reltol=1e-3` and `trtol=0.15`, a print step of 10 ps and no time step above 40 ps; during an edge the truncation error sets much shorter steps |
 
-Each edge starts from an operating point because the bias filter of ucml_bias recovers slowly from the kick that an input edge gives the tail nodes. 300 ps after an edge the supply current of ucml_mux2 is still up to 10 uA from its final value, and an output level up to 15 mV. A second edge 1 ns after the first came out 10 ps faster than the same edge from rest (ucml_mux2 A0 to Y_N at slow_1p08V_125C, 100 ps and 40 fF), which signoff's own run of that edge showed.
+Each edge starts from an operating point because the bias filter of ucml_bias recovers slowly from the kick that an input edge gives the tail nodes. 300 ps after an edge the supply current of ucml_mux2 is still up to 10 uA from its final value, and an output level up to 15 mV. Measured 1 ns after an opposite edge, ucml_mux2 A0 to Y_N at slow_1p08V_125C (100 ps, 40 fF) came out at 109 ps, while the same edge from rest takes 119 ps, as signoff's own run of it gives.
 
 ## Figures for a CML cell
 
@@ -44,7 +44,7 @@ Each differential pair is two Liberty pins. The function and every arc belong to
 | `rise_transition`, `fall_transition` | 20% to 80% of the output's own swing, which is the stated swing of the corner and not a rail-to-rail edge |
 | `capacitance` | charge that the input's source gives over one edge, divided by the 0.32 V legal window, with the partner pin ramping oppositely; the largest over the states tried, and the mean of the rise and fall figures |
 | `leakage_power` | the static power of the cell in one state: VDD times the whole current of the VDD source, which includes the 50 uA reference and ucml_bias, at the operating point or, for a holding latch, 3 ns after its last input step; `cell_leakage_power` is the mean over the states |
-| `internal_power` | the supply energy of one edge beyond the static current of the states before and after it, from the input edge until the output has settled to about four time constants |
+| `internal_power` | the supply energy of one edge beyond the static current of the states before and after it, over the input ramp and 2.5 output time constants after it |
 
 A CML cell draws its tail current whatever it does, so its power is the static figure, about 430 uW a cell at the typical corner including the bias. A transition only steers that current from one load to the other, and the supply gives a few femtojoules more or less than the static current while it settles. The energy tables hold those small figures, some of them negative. Signoff's `arcs` check would compare them with the load's full-rail CV2, which a reduced-swing output never draws from the supply, so `[models] differs` in `signoff/ucml.toml` states the energy instead of comparing it.
 
@@ -70,7 +70,7 @@ The delay tables use eight input slews and eight loads.
 | load (fF) | 5, 10, 15, 20, 30, 40, 80, 120 |
 | constraint slews of D and CLK (ps) | 10, 30, 70, 160 |
 
-A ucml_buf_x1 input is 23.9 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The slews run from the fastest edge that a buffer gives into a light load to the 270 ps that a ucml_buf_x1 gives into 120 fF. The same range will serve ucml_buf_x4, whose output is faster at each load. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
+A ucml_buf_x1 input is 23.8 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The slews run up to the 270 ps that a ucml_buf_x1 gives into 120 fF. The lower end, 10 ps, lies well below the 27 ps that a ucml_buf_x1 gives into 5 fF, to leave room for the faster edges of ucml_buf_x4, which is not drawn yet. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
 
 The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 7 points a table, 3 x 3 for the setup and hold, and 3 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
 
@@ -92,7 +92,7 @@ The largest error of each kind is the one that comes nearest its bound, so a fig
 
 ## Verilog delays
 
-The `specify` block of each logic cell is written by `python -m ucml.characterise.verilog` from the typical library, at one operating point: the input slew and load of a ucml_buf_x1 that drives one ucml_buf_x1. That point is found from the buffer's own transition table, by feeding its output slew back as its input slew, and is about 117 ps and 23.9 fF. Delays are rounded to whole picoseconds under `` `timescale 1ps/1ps ``, and no path uses the `-:` polarity form, which Yosys does not parse. The latch's clock arcs are written as `(posedge CLK => (Q : D))`, and its constraints as one `$setuphold(negedge CLK, D, SETUP, HOLD)` with the larger of the rise and fall values of each. Yosys stops on `$width`, so the least pulse width stays in the Liberty only. The function part of each model is written by hand and kept as it is.
+The `specify` block of each logic cell is written by `python -m ucml.characterise.verilog` from the typical library, at one operating point: the input slew and load of a ucml_buf_x1 that drives one ucml_buf_x1. That point is found from the buffer's own transition table, by feeding its output slew back as its input slew, and is 116 ps and 23.9 fF. Delays are rounded to whole picoseconds under `` `timescale 1ps/1ps ``, and no path uses the `-:` polarity form, which Yosys does not parse. The latch's clock arcs are written as `(posedge CLK => (Q : D))`, and its constraints as one `$setuphold(negedge CLK, D, SETUP, HOLD)` with the larger of the rise and fall values of each. Yosys stops on `$width`, so the least pulse width stays in the Liberty only. The function part of each model is written by hand and kept as it is.
 
 ## Cells without timing
 
@@ -100,7 +100,7 @@ ucml_bias and ucml_tap are not in the libraries. Signoff requires a capacitance 
 
 ## Cost
 
-`make lib` at commit 13cdb5e took 140 s on this machine's 8 cores and 16.9 CPU-minutes (16.7 user and 0.3 system), against the 20 core-minutes that the architecture's CI budget gives characterisation at Release 1.
+`make lib` at commit 13cdb5e took 140 s on this machine's 8 cores and 17.0 CPU-minutes (16.7 user and 0.3 system), against the 20 core-minutes that the architecture's CI budget gives characterisation at Release 1.
 
 | corner | ngspice runs | core-minutes |
 |---|---|---|
