@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ucml.characterise import CharacteriseError, arcs, bench, corners, libread, logic_cells, model, read_config
+from ucml.characterise import CharacteriseError, arcs, bench, corners, libread, model
 from ucml.characterise import spice, verilog, waves
 from ucml.characterise.__main__ import COMMAND
 
@@ -16,21 +16,6 @@ TYPICAL = "typ_1p20V_25C"
 LIBRARY_CELLS = ["ucml_buf_x1", "ucml_latch", "ucml_mux2"]
 MUX = "(S & A1) | (!S & A0)"
 PS = 1e-12
-
-
-@pytest.fixture(scope="module")
-def config():
-    return read_config(ROOT / "signoff" / "ucml.toml")
-
-
-@pytest.fixture(scope="module")
-def cells(config):
-    return logic_cells(config)
-
-
-@pytest.fixture(scope="module")
-def typical(config):
-    return corners(config)[TYPICAL]
 
 
 def subcircuit(name, ports):
@@ -465,7 +450,7 @@ def test_pwl_times_increase():
     sequences += [[100 * PS, 110 * PS, 115 * PS, 300 * PS], [0.0, 50 * PS], [100 * PS, 150 * PS, 151 * PS]]
     count = 0
     for edges in sequences:
-        for slew in arcs.CONSTRAINT_SLEWS + arcs.SLEWS:
+        for slew in sorted({slew for slews in arcs.CONSTRAINT_SLEWS.values() for slew in slews} | set(arcs.SLEWS)):
             for initial in (0, 1):
                 points = pwl_points(bench._pwl(LEVELS, bench.Drive(initial, edges, slew), 1500 * PS))
                 times = [time for time, _ in points]
@@ -507,7 +492,7 @@ def test_pulse_search_keeps_the_clock_in_order(cells, typical, monkeypatch, tmp_
     bad = []
     monkeypatch.setattr(arcs, "simulate", fake_pulse_runs(30 * PS, bad))
     latch = arcs.KINDS["ucml_latch"]
-    check = latch.check("pulse", 1, 30 * PS, arcs.CONSTRAINT_SLEWS[0], cells["ucml_latch"], typical, tmp_path)
+    check = latch.check("pulse", 1, 30 * PS, arcs.CONSTRAINT_SLEWS["pulse"][0], cells["ucml_latch"], typical, tmp_path)
     found = arcs.boundary(check, 90 * PS)
     print(f"pulse width {found / PS:.2f} ps")
     assert not bad, bad[0]

@@ -18,6 +18,6 @@ module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N);
     (D => Q_N) = (109, 93);
     (posedge CLK => (Q_N : D)) = (124, 146);
     $setuphold(negedge CLK, D, 77, -38);
-    // least CLK pulse width 152 ps, in the Liberty only
+    // least CLK pulse width 156 ps, in the Liberty only
   endspecify
 endmodule

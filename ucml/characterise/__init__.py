@@ -99,3 +99,18 @@ def logic_cells(config):
         outputs = [port for port in complement if port not in inputs]
         found[entry["name"]] = Cell(entry["name"], ports, inputs, outputs, entry.get("fixture", ""), complement)
     return found
+
+
+# Pick the corners and cells of a run, all of them by default, and refuse any that the library does not have
+def choose(config, corner_names, cell_names, kinds):
+    locked = corners(config)
+    cells = {name: cell for name, cell in logic_cells(config).items() if name in kinds}
+    chosen_corners = list(corner_names) or list(locked)
+    chosen_cells = list(cell_names) or sorted(cells)
+    for name in chosen_corners:
+        if name not in locked:
+            raise CharacteriseError(f"corner {name} is not a locked corner ({', '.join(locked)})")
+    for name in chosen_cells:
+        if name not in cells:
+            raise CharacteriseError(f"cell {name} is not a logic cell of the library ({', '.join(sorted(cells))})")
+    return locked, cells, chosen_corners, chosen_cells

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import CONFIG, CharacteriseError, corners, logic_cells, read_config
+from . import CONFIG, CharacteriseError, choose, read_config
 from .arcs import KINDS
 from .bench import EXTRACTED, netlists
 from .liberty import write
@@ -45,17 +45,7 @@ def main(argv=None):
 
 
 def characterise(args):
-    config = read_config(args.config)
-    locked = corners(config)
-    cells = {name: cell for name, cell in logic_cells(config).items() if name in KINDS}
-    chosen_corners = args.corner or list(locked)
-    chosen_cells = args.cell or sorted(cells)
-    for name in chosen_corners:
-        if name not in locked:
-            raise CharacteriseError(f"corner {name} is not a locked corner ({', '.join(locked)})")
-    for name in chosen_cells:
-        if name not in cells:
-            raise CharacteriseError(f"cell {name} is not a logic cell of the library ({', '.join(sorted(cells))})")
+    locked, cells, chosen_corners, chosen_cells = choose(read_config(args.config), args.corner, args.cell, KINDS)
     areas = {name: area(name, args.lef) for name in chosen_cells}
     for name in chosen_cells:
         netlists(cells[name], args.extracted)

@@ -13,8 +13,9 @@ FANOUT_LOAD = 30e-15
 HOLD_LOAD = 1e-18
 # Share of the swing that a holding output may move; a tenth under half, because the move grows only slowly as D comes earlier
 HOLD_MOVE = 0.45
-# Index of the constraint tables: constrained pin and clock slew
-CONSTRAINT_SLEWS = (10e-12, 30e-12, 70e-12, 160e-12)
+# Index of each constraint table: constrained pin and clock slew; the hold needs more points, because it bends
+CONSTRAINT_SLEWS = {"setup": (10e-12, 60e-12, 160e-12), "hold": (10e-12, 30e-12, 70e-12, 160e-12),
+                    "pulse": (10e-12, 60e-12, 160e-12)}
 RESOLUTION = 1e-12
 LIMIT = 1e-9
 JUDGE_AFTER = 0.4e-9
@@ -205,8 +206,8 @@ class Latch:
         found.append(Task(cell.name, corner.name, "clock", (SLEWS,)))
         found.append(Task(cell.name, corner.name, "data", (SLEWS,)))
         for kind in ("setup", "hold"):
-            found.append(Task(cell.name, corner.name, kind, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS)))
-        found.append(Task(cell.name, corner.name, "pulse", (CONSTRAINT_SLEWS,)))
+            found.append(Task(cell.name, corner.name, kind, (CONSTRAINT_SLEWS[kind], CONSTRAINT_SLEWS[kind])))
+        found.append(Task(cell.name, corner.name, "pulse", (CONSTRAINT_SLEWS["pulse"],)))
         found.append(Task(cell.name, corner.name, "states", ()))
         return found
 

@@ -6,7 +6,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import CONFIG, CharacteriseError, corners, logic_cells, read_config
+from . import CONFIG, CharacteriseError, choose, read_config
 from .arcs import CONSTRAINT_SLEWS, KINDS, LOADS, SLEWS, Task, worst
 from .libread import lookup, read, table
 
@@ -30,9 +30,10 @@ def shifted(kind, cell, corner):
         elif task.kind in ("clock", "data"):
             found.append(Task(task.cell, task.corner, task.kind, (middles(SLEWS),), middles(LOADS)))
         elif task.kind in ("setup", "hold"):
-            found.append(Task(task.cell, task.corner, task.kind, (middles(CONSTRAINT_SLEWS), middles(CONSTRAINT_SLEWS))))
+            slews = middles(CONSTRAINT_SLEWS[task.kind])
+            found.append(Task(task.cell, task.corner, task.kind, (slews, slews)))
         elif task.kind == "pulse":
-            found.append(Task(task.cell, task.corner, "pulse", (middles(CONSTRAINT_SLEWS),)))
+            found.append(Task(task.cell, task.corner, "pulse", (middles(CONSTRAINT_SLEWS["pulse"]),)))
     return found
 
 
@@ -106,17 +107,8 @@ def main(argv=None):
     parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
     args = parser.parse_args(argv)
     try:
-        config = read_config(args.config)
-        locked = corners(config)
-        cells = {name: cell for name, cell in logic_cells(config).items() if name in KINDS}
-        chosen_corners = args.corner or list(locked)
-        chosen_cells = args.cell or sorted(cells)
-        for name in chosen_corners:
-            if name not in locked:
-                raise CharacteriseError(f"corner {name} is not a locked corner")
-        for name in chosen_cells:
-            if name not in cells:
-                raise CharacteriseError(f"cell {name} is not a logic cell of the library")
+        locked, cells, chosen_corners, chosen_cells = choose(read_config(args.config), args.corner, args.cell, KINDS)
+        libraries = {corner: read(Path(args.lib) / f"ucml_{corner}.lib") for corner in chosen_corners}
         entries = [(task, cells[name], locked[corner], KINDS[name]) for corner in chosen_corners
                    for name in chosen_cells for task in shifted(KINDS[name], cells[name], locked[corner])]
         print(f"simulating {len(entries)} tasks between the index points", flush=True)
@@ -126,7 +118,7 @@ def main(argv=None):
         print("| corner | cell | table | points | worst error | at slew, load or clock slew | within 5% or 2 ps |")
         print("|---|---|---|---|---|---|---|")
         for corner in chosen_corners:
-            library = read(Path(args.lib) / f"ucml_{corner}.lib")
+            library = libraries[corner]
             for name in chosen_cells:
                 own = {task: result for task, result in results.items() if task.corner == corner and task.cell == name}
                 rows = compare(library, cells[name], own)

@@ -62,22 +62,25 @@ def _header(name, corner, command):
         f'    index_1 ("{_numbers(SLEWS, NS)}");',
         f'    index_2 ("{_numbers(LOADS, PF)}");',
         "  }",
-        "  lu_table_template (constraint_template) {",
-        "    variable_1 : constrained_pin_transition;",
-        "    variable_2 : related_pin_transition;",
-        f'    index_1 ("{_numbers(CONSTRAINT_SLEWS, NS)}");',
-        f'    index_2 ("{_numbers(CONSTRAINT_SLEWS, NS)}");',
-        "  }",
+    ]
+    for kind in ("setup", "hold"):
+        lines += [f"  lu_table_template ({kind}_template) {{",
+                  "    variable_1 : constrained_pin_transition;",
+                  "    variable_2 : related_pin_transition;",
+                  f'    index_1 ("{_numbers(CONSTRAINT_SLEWS[kind], NS)}");',
+                  f'    index_2 ("{_numbers(CONSTRAINT_SLEWS[kind], NS)}");',
+                  "  }"]
+    lines += [
         "  lu_table_template (width_template) {",
         "    variable_1 : constrained_pin_transition;",
-        f'    index_1 ("{_numbers(CONSTRAINT_SLEWS, NS)}");',
+        f'    index_1 ("{_numbers(CONSTRAINT_SLEWS["pulse"], NS)}");',
         "  }",
     ]
     return lines
 
 
 TEMPLATES = {"combinational": "delay_template", "rising_edge": "delay_template",
-             "setup_falling": "constraint_template", "hold_falling": "constraint_template",
+             "setup_falling": "setup_template", "hold_falling": "hold_template",
              "min_pulse_width": "width_template", "power": "energy_template"}
 
 

@@ -141,12 +141,12 @@ def build(cell, corner, kind, area, results):
         for task_kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
             tables = {}
             for value, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                values = results[_find(results, task_kind, (CONSTRAINT_SLEWS, CONSTRAINT_SLEWS))]["values"]
-                tables[name] = [[values[(value, data_slew, clock_slew)] for clock_slew in CONSTRAINT_SLEWS]
-                                for data_slew in CONSTRAINT_SLEWS]
+                slews = CONSTRAINT_SLEWS[task_kind]
+                values = results[_find(results, task_kind, (slews, slews))]["values"]
+                tables[name] = [[values[(value, data_slew, clock_slew)] for clock_slew in slews] for data_slew in slews]
             model.timings.append(Timing(kind.data, kind.enable, timing_type, "", tables))
-        pulses = results[_find(results, "pulse", (CONSTRAINT_SLEWS,))]["values"]
-        widths = [max(pulses[(value, slew)] for value in (1, 0)) for slew in CONSTRAINT_SLEWS]
+        pulses = results[_find(results, "pulse", (CONSTRAINT_SLEWS["pulse"],))]["values"]
+        widths = [max(pulses[(value, slew)] for value in (1, 0)) for slew in CONSTRAINT_SLEWS["pulse"]]
         model.timings.append(Timing(kind.enable, kind.enable, "min_pulse_width", "", {"rise_constraint": [widths]}))
         _capacitance(model, cell, [result for task, result in results.items() if task.kind in ("data", "clock")])
         (states,) = [result["states"] for task, result in results.items() if task.kind == "states"]
