@@ -50,7 +50,7 @@ A CML cell draws its tail current whatever it does, so its power is the static f
 
 ### Latch constraints
 
-ucml_latch is transparent while CLK is 1 and holds while it is 0. Its Liberty has a `latch` group with `enable : "CLK"`, the arcs CLK to Q and Q_N on the rising edge, the arcs D to Q and Q_N while transparent, `setup_falling` and `hold_falling` on D against the closing edge, and a `min_pulse_width` on CLK. Each constraint is the least value found by a search that halves its step down to 1 ps (0.5 ps for the hold), at each point of a 4 x 4 grid of D and CLK slews.
+ucml_latch is transparent while CLK is 1 and holds while it is 0. Its Liberty has a `latch` group with `enable : "CLK"`, the arcs CLK to Q and Q_N on the rising edge, the arcs D to Q and Q_N while transparent, `setup_falling` and `hold_falling` on D against the closing edge, and a `min_pulse_width` on CLK. Each constraint is the least value found by a search that halves its step down to 1 ps (0.5 ps for the hold), at each point of its grid of D and CLK slews. Both data values are searched together, and each grid point starts from the last point's result.
 
 | constraint | the cell works when | load on Q and Q_N |
 |---|---|---|
@@ -68,23 +68,24 @@ The delay tables use eight input slews and eight loads.
 |---|---|
 | input slew (ps) | 10, 25, 45, 70, 100, 140, 200, 280 |
 | load (fF) | 5, 10, 15, 20, 30, 40, 80, 120 |
-| constraint slews of D and CLK (ps) | 10, 30, 70, 160 |
+| setup and pulse width: D and CLK slews (ps) | 10, 60, 160 |
+| hold: D and CLK slews (ps) | 10, 30, 70, 160 |
 
 A ucml_buf_x1 input is 23.8 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The slews run up to the 270 ps that a ucml_buf_x1 gives into 120 fF. The lower end, 10 ps, lies well below the 27 ps that a ucml_buf_x1 gives into 5 fF, to leave room for the faster edges of ucml_buf_x4, which is not drawn yet. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
 
-The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 7 points a table, 3 x 3 for the setup and hold, and 3 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
+The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 7 points a delay or slew table, 2 x 2 for the setup, 3 x 3 for the hold and 2 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
 
-The run at commit 13cdb5e (`python -m ucml.characterise.between`, 126 s on 8 cores, 376 ngspice runs) compared 7,182 points over the three corners, and every one lay within 5% or 2 ps:
+The run at commit 4c3a78c (`python -m ucml.characterise.between`, 108 s on 8 cores, 305 ngspice runs) compared 7,146 points over the three corners, and every one lay within 5% or 2 ps:
 
 | cell | tables | points | largest error |
 |---|---|---|---|
 | ucml_buf_x1 | delay | 588 | +1.9 ps (+2.9%) |
-| ucml_buf_x1 | slew | 588 | +1.8 ps (+7.0%) |
+| ucml_buf_x1 | slew | 588 | +1.8 ps (+6.5%) |
 | ucml_latch | delay | 1,176 | +2.0 ps (+1.7%) |
 | ucml_latch | slew | 1,176 | +4.2 ps (+2.8%) |
-| ucml_latch | setup | 54 | +1.3 ps (+1.5%) |
+| ucml_latch | setup | 24 | +1.6 ps (+1.9%) |
 | ucml_latch | hold | 54 | +2.0 ps (-5.3%) |
-| ucml_latch | pulse width | 18 | +2.4 ps (+2.3%) |
+| ucml_latch | pulse width | 12 | +5.8 ps (+4.0%) |
 | ucml_mux2 | delay | 1,764 | +2.1 ps (+2.3%) |
 | ucml_mux2 | slew | 1,764 | +9.2 ps (+4.9%) |
 
@@ -100,12 +101,12 @@ ucml_bias and ucml_tap are not in the libraries. Signoff requires a capacitance 
 
 ## Cost
 
-`make lib` at commit 13cdb5e took 140 s on this machine's 8 cores and 17.0 CPU-minutes (16.7 user and 0.3 system), against the 20 core-minutes that the architecture's CI budget gives characterisation at Release 1.
+`make lib` at commit 4c3a78c took 153 s on this machine's 8 cores and 17.4 CPU-minutes (17.2 user and 0.3 system), against the 20 core-minutes that the architecture's CI budget gives characterisation at Release 1.
 
 | corner | ngspice runs | core-minutes |
 |---|---|---|
-| typ_1p20V_25C | 203 | 6.3 |
-| slow_1p08V_125C | 199 | 5.6 |
-| slowlowres_1p08V_125C | 203 | 5.1 |
+| typ_1p20V_25C | 176 | 6.3 |
+| slow_1p08V_125C | 179 | 5.9 |
+| slowlowres_1p08V_125C | 173 | 5.3 |
 
-An ngspice run is one process, which simulates every load and slew of one arc, or one round of a constraint search for both data values. The constraint searches take most of the time, because each grid point needs five or six rounds.
+An ngspice run is one process, which simulates every load and slew of one arc, or one round of a constraint search for both data values. A corner's core-minutes are the sum of the times of its runs, each on one core. The time of a run varies by up to a third on this machine from one build to the next. About 40% of the time goes to the delay tables and about half to the constraint searches.
