@@ -9,7 +9,7 @@ On a fresh machine you build and test with:
 
 Both create the project venv `.venv` on first use and install the package's requirements from PyPI into it (`klayout` and `numpy`, and `pytest` for the tests). They need `python3` with its `venv` module and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 
-`make` writes every view into `build/` in two steps. `make cells` draws every cell, writes its LEF and extracts it with `signoff extract`, and `make lib` characterises the extracted cells into one Liberty file a corner and writes the Verilog delays. `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`. How the cells are characterised and what the Liberty figures mean is in `doc/characterisation.md`.
+`make` writes every view into `build/` in two steps. `make cells` draws every cell, writes its LEF and extracts it with `signoff extract` (`make gds` stops after the drawing), and `make lib` characterises the extracted cells into one Liberty file a corner and writes the Verilog delays. `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`. How the cells are characterised and what the Liberty figures mean is in `doc/characterisation.md`.
 
 Every layout dimension comes from the kit's rule file, layer file and technology LEF under `$PDK_ROOT`, from the hardening rules in `ucml/rules.py`, or from constants of the template in `ucml/template.py`. Device sizes are circuit parameters and are given once for each cell in `ucml/sizing.py`. The hand-written netlists in `cdl/` must carry the same sizes.
 
