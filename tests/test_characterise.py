@@ -665,3 +665,25 @@ def test_output_edge_just_past_half_the_window(cells, typical):
         found = bench.responses(table, cell, typical, [bench.Window(arcs.START, 400 * PS, 150 * PS)])
         print(f"swing {swing * 1000:.0f} mV: {len(found)} edges")
         assert bool(found) is counted
+
+
+# One group of a kind, and lookups just inside and past a table's range
+
+def test_one_group_of_a_kind():
+    timing = libread.Group("timing", [], groups=[libread.Group("cell_rise", ["t"]), libread.Group("cell_rise", ["t"])])
+    with pytest.raises(CharacteriseError, match="2 cell_rise groups"):
+        timing.one("cell_rise")
+    with pytest.raises(CharacteriseError, match="0 cell_fall groups"):
+        timing.one("cell_fall")
+    assert libread.Group("timing", [], groups=[libread.Group("cell_fall", ["t"])]).one("cell_fall").kind == "cell_fall"
+
+
+def test_lookup_range_of_one_row_and_two():
+    assert libread.lookup([1.0, 3.0], [0.0], [[10.0, 30.0]], 2.0) == pytest.approx(20.0)
+    assert libread.lookup([1.0, 3.0], [0.0], [[10.0, 30.0]], 3.0) == pytest.approx(30.0)
+    with pytest.raises(CharacteriseError, match="outside the table"):
+        libread.lookup([1.0, 3.0], [0.0], [[10.0, 30.0]], 3.001)
+    rows = [[1.0, 2.0], [3.0, 4.0]]
+    assert libread.lookup([0.0, 1.0], [0.0, 1.0], rows, 0.5, 0.5) == pytest.approx(2.5)
+    with pytest.raises(CharacteriseError, match="outside the table"):
+        libread.lookup([0.0, 1.0], [0.0, 1.0], rows, 0.5, 1.001)

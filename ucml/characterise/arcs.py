@@ -3,7 +3,7 @@ import itertools
 from dataclasses import dataclass
 
 from . import CharacteriseError
-from .bench import SLEW_SHARE, START, Drive, Window, charges, moved, operating, phase, reach, responses, simulate, stored, supply_current
+from .bench import SLEW_SHARE, START, Drive, Window, charges, moved, operating, reach, responses, simulate, stored
 
 # Index of every delay table: input slew (20-80%) and output load, in s and F
 SLEWS = (10e-12, 25e-12, 45e-12, 70e-12, 100e-12, 140e-12, 200e-12, 280e-12)
@@ -22,7 +22,8 @@ JUDGE_AFTER = 0.4e-9
 # Time for the supply to settle after a step, because the bias filter on VBN recovers slowly
 SETTLE = 3e-9
 VALUES = (1, 0)
-PULSE_DATA_SLEW = 30e-12
+# Slew of a D edge that no measured figure starts from
+DATA_SLEW = 30e-12
 DWELL = 2e-9
 QUIET = 20e-12
 SHORT = 300e-12
@@ -190,7 +191,7 @@ class Combinational:
         vectors = list(itertools.product((0, 1), repeat=len(cell.inputs)))
         runs = [({pin: Drive(value) for pin, value in zip(cell.inputs, vector)}, LOADS[0], QUIET) for vector in vectors]
         tables = simulate(folder, cell, corner, runs)
-        return {"states": [{"state": dict(zip(cell.inputs, vector)), "current": supply_current(table, 0.0)}
+        return {"states": [{"state": dict(zip(cell.inputs, vector)), "current": operating(table, cell, 0.0)["current"]}
                            for vector, table in zip(vectors, tables)]}
 
 
@@ -229,7 +230,7 @@ class Latch:
                 # Let the bias settle after each D step, so that the clock edges start from a steady hold
                 data_edges = [START + SHORT, START + 2 * SHORT + DWELL + step]
                 clock_edges = [START, data_edges[0] + DWELL, data_edges[0] + DWELL + step, data_edges[1] + DWELL]
-                drives = {self.enable: Drive(1, clock_edges, slew), self.data: Drive(1, data_edges, 30e-12)}
+                drives = {self.enable: Drive(1, clock_edges, slew), self.data: Drive(1, data_edges, DATA_SLEW)}
                 runs.append((drives, load, clock_edges[-1] + reach(slew, load)))
         steady = {self.enable: Drive(1), self.data: Drive(0)}
         tables = simulate(folder, cell, corner, runs + [(steady, loads[0], QUIET)])
@@ -265,7 +266,7 @@ class Latch:
                 runs.append((drives, LOADS[0], stop))
                 marks.append(({self.enable: 0, self.data: data, cell.outputs[0]: stored_value}, stop - 1e-12))
         tables = simulate(folder, cell, corner, runs)
-        return {"states": [{"state": state, "current": supply_current(table, at)}
+        return {"states": [{"state": state, "current": operating(table, cell, at)["current"]}
                            for (state, at), table in zip(marks, tables)]}
 
     def transparent(self, cell, corner, folder, slews, loads):
@@ -276,7 +277,7 @@ class Latch:
     def constraint(self, task, cell, corner, folder):
         kind = task.kind
         if kind == "pulse":
-            points = [(PULSE_DATA_SLEW, slew) for slew in task.args[0]]
+            points = [(DATA_SLEW, slew) for slew in task.args[0]]
         else:
             points = [(data, clock) for data in task.args[0] for clock in task.args[1]]
         starts = [{"setup": 50e-12, "hold": -40e-12, "pulse": 90e-12}[kind]] * 2

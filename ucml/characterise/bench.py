@@ -121,15 +121,6 @@ def simulate(folder, cell, corner, runs, extracted=EXTRACTED):
     return spice.run(folder, text, tables)
 
 
-# Settle time of a resistor-loaded output into a load
-def settle(load):
-    return 6 * 1.6e3 * (load + 25e-15) + 150e-12
-
-
-def phase(slews, loads):
-    return max(slews) / SLEW_SHARE + settle(max(loads))
-
-
 # Time for an output to pass 80% of its swing, when its final level is known from elsewhere
 def reach(slew, load, spans=3.5):
     return slew / SLEW_SHARE + spans * 1.6e3 * (load + 40e-15) + 120e-12
@@ -205,13 +196,3 @@ def moved(table, cell, since):
             largest = max(largest, float(np.max(np.abs(wave[time >= since] - level))))
     return largest
 
-
-def supply_current(table, at):
-    return -value_at(table["time"], table["i(vdd)"], at)
-
-
-def checked(values, what):
-    array = np.asarray(values, dtype=float)
-    if array.size == 0 or not np.all(np.isfinite(array)):
-        raise CharacteriseError(f"{what}: no finite value")
-    return array

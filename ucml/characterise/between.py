@@ -44,45 +44,43 @@ def _timing(cell_group, pin, related, kinds):
     raise CharacteriseError(f"{cell_group.args[0]}: no timing of {pin} from {related}")
 
 
-def _group(timing, name):
-    return [group for group in timing.groups if group.kind == name][0]
-
-
 # Compare each simulated point with the table's lookup there
 def compare(library, cell, results):
     rows = []
+    kind = KINDS[cell.name]
     cell_group = library.child("cell", cell.name)
     delays = {}
     for task, result in results.items():
         if task.kind in ("arc", "clock", "data"):
-            related = task.args[0] if task.kind == "arc" else {"clock": "CLK", "data": "D"}[task.kind]
+            related = task.args[0] if task.kind == "arc" else {"clock": kind.enable, "data": kind.data}[task.kind]
             for item in result["responses"]:
                 key = (related, task.kind, item["pin"], item["rising"], item["slew_in"], item["load"])
                 delays.setdefault(key, []).append(item)
-    for (related, kind, pin, rising, slew, load), items in sorted(delays.items()):
-        kinds = ("rising_edge",) if kind == "clock" else ("combinational",)
+    for (related, task_kind, pin, rising, slew, load), items in sorted(delays.items()):
+        kinds = ("rising_edge",) if task_kind == "clock" else ("combinational",)
         timing = _timing(cell_group, pin, related, kinds)
         for name, (key, sense) in DELAYS.items():
             if sense != rising:
                 continue
-            value = lookup(*table(library, _group(timing, name)), slew * 1e9, load * 1e12) * 1e-9
+            value = lookup(*table(library, timing.one(name)), slew * 1e9, load * 1e12) * 1e-9
             rows.append((f"{related}-{pin} {name}", slew, load, value, worst(items, key)[key]))
-    constraints = {"setup": ("setup_falling", "D"), "hold": ("hold_falling", "D"), "pulse": ("min_pulse_width", "CLK")}
+    constraints = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
     for task, result in results.items():
         if task.kind not in constraints:
             continue
-        timing_type, pin = constraints[task.kind]
-        timing = _timing(cell_group, pin, "CLK", (timing_type,))
+        timing_type = constraints[task.kind]
+        pin = kind.enable if task.kind == "pulse" else kind.data
+        timing = _timing(cell_group, pin, kind.enable, (timing_type,))
         if task.kind == "pulse":
-            grid = table(library, _group(timing, "rise_constraint"))
+            grid = table(library, timing.one("rise_constraint"))
             for (value, slew), simulated in result["values"].items():
                 expected = lookup(*grid, slew * 1e9) * 1e-9
-                rows.append((f"CLK pulse width (D={value})", slew, 0.0, expected, simulated))
+                rows.append((f"{kind.enable} pulse width ({kind.data}={value})", slew, 0.0, expected, simulated))
         else:
             for (value, data_slew, clock_slew), simulated in result["values"].items():
                 name = "rise_constraint" if value else "fall_constraint"
-                expected = lookup(*table(library, _group(timing, name)), data_slew * 1e9, clock_slew * 1e9) * 1e-9
-                rows.append((f"D {task.kind} {name}", data_slew, clock_slew, expected, simulated))
+                expected = lookup(*table(library, timing.one(name)), data_slew * 1e9, clock_slew * 1e9) * 1e-9
+                rows.append((f"{kind.data} {task.kind} {name}", data_slew, clock_slew, expected, simulated))
     return rows
 
 

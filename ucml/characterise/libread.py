@@ -3,6 +3,8 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from . import CharacteriseError
 
 TOKENS = re.compile(r'/\*.*?\*/|"(?:[^"\\]|\\.)*"|\\\n|[{}();:,]|[^\s{}();:,"]+|"', re.S)
@@ -23,6 +25,12 @@ class Group:
             if group.kind == kind and group.args and group.args[0] == name:
                 return group
         raise CharacteriseError(f"no {kind} {name} in {self.kind} {' '.join(self.args)}")
+
+    def one(self, kind):
+        found = self.children(kind)
+        if len(found) != 1:
+            raise CharacteriseError(f"{len(found)} {kind} groups in {self.kind} {' '.join(self.args)}, expected one")
+        return found[0]
 
 
 def _words(text):
@@ -107,9 +115,11 @@ def numbers(values):
 
 # Return a table as its two indices and rows, taking the indices from the template where the table has none
 def table(library, group):
-    template = library.child("lu_table_template", group.args[0]) if group.args[0] in [
-        entry.args[0] for entry in library.children("lu_table_template")] else library.child(
-        "power_lut_template", group.args[0])
+    templates = library.children("lu_table_template") + library.children("power_lut_template")
+    named = [template for template in templates if template.args[:1] == group.args[:1]]
+    if not named:
+        raise CharacteriseError(f"table {group.kind}: no template {' '.join(group.args)}")
+    template = named[0]
     first = numbers(group.attributes.get("index_1", template.attributes.get("index_1", [])))
     second = numbers(group.attributes.get("index_2", template.attributes.get("index_2", ["0"])))
     rows = [numbers(row) for row in group.attributes["values"]]
@@ -120,11 +130,9 @@ def table(library, group):
 
 # Interpolate a table bilinearly, inside its index range only
 def lookup(first, second, rows, x, y=None):
-    import numpy as np
-
+    if not (first[0] <= x <= first[-1]) or (len(rows) > 1 and not (second[0] <= y <= second[-1])):
+        raise CharacteriseError(f"lookup at {x}, {y} lies outside the table")
     if len(rows) == 1:
         return float(np.interp(x, first, rows[0]))
-    if not (first[0] <= x <= first[-1]) or (y is not None and not (second[0] <= y <= second[-1])):
-        raise CharacteriseError(f"lookup at {x}, {y} lies outside the table")
     column = [float(np.interp(y, second, row)) for row in rows]
     return float(np.interp(x, first, column))

@@ -47,8 +47,6 @@ def run_tasks(entries, jobs, folder):
                 figures["seconds"] += seconds
                 figures["runs"] += runs
                 figures["finished"] = time.time() - begin
-                kinds = figures.setdefault("kinds", {})
-                kinds[task.kind] = kinds.get(task.kind, 0.0) + seconds
                 if done % max(1, len(entries) // 10) == 0 or done == len(entries):
                     print(f"  {done} of {len(entries)} tasks done, {time.time() - begin:.0f} s", flush=True)
     return results, spent

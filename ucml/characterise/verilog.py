@@ -13,13 +13,6 @@ TIMESCALE = "`timescale 1ps/1ps"
 PS = 1000.0
 
 
-def _groups(timing, name):
-    found = [group for group in timing.groups if group.kind == name]
-    if len(found) != 1:
-        raise CharacteriseError(f"timing from {timing.attributes.get('related_pin')}: {len(found)} {name} tables")
-    return found[0]
-
-
 # Take the operating point of a ucml_buf_x1 output that drives one ucml_buf_x1
 def fanout_point(library):
     name, input_pin, output_pin = REFERENCE
@@ -27,8 +20,8 @@ def fanout_point(library):
     load = float(cell.child("pin", input_pin).attributes["capacitance"])
     (timing,) = [entry for entry in cell.child("pin", output_pin).children("timing")
                  if entry.attributes.get("related_pin") == input_pin]
-    rise = table(library, _groups(timing, "rise_transition"))
-    fall = table(library, _groups(timing, "fall_transition"))
+    rise = table(library, timing.one("rise_transition"))
+    fall = table(library, timing.one("fall_transition"))
     slew = rise[0][len(rise[0]) // 2]
     for _ in range(8):
         slew = max(lookup(*rise, slew, load), lookup(*fall, slew, load))
@@ -49,8 +42,8 @@ def specify(library, name, slew, load):
             kind = timing.attributes.get("timing_type", "combinational")
             related = timing.attributes["related_pin"]
             if kind in ("combinational", "rising_edge"):
-                rise = lookup(*table(library, _groups(timing, "cell_rise")), slew, load)
-                fall = lookup(*table(library, _groups(timing, "cell_fall")), slew, load)
+                rise = lookup(*table(library, timing.one("cell_rise")), slew, load)
+                fall = lookup(*table(library, timing.one("cell_fall")), slew, load)
                 if kind == "rising_edge":
                     data = cell.children("latch")[0].attributes["data_in"] if cell.children("latch") else related
                     path = f"(posedge {related} => ({pin.args[0]} : {data}))"
@@ -58,14 +51,14 @@ def specify(library, name, slew, load):
                     path = f"({related} => {pin.args[0]})"
                 lines.append(f"    {path} = ({_ps(rise)}, {_ps(fall)});")
             elif kind in ("setup_falling", "hold_falling"):
-                value = max(lookup(*table(library, _groups(timing, sense)), slew, slew)
+                value = max(lookup(*table(library, timing.one(sense)), slew, slew)
                             for sense in ("rise_constraint", "fall_constraint"))
                 if kind == "setup_falling":
                     setup = (pin.args[0], related, value)
                 else:
                     hold = (pin.args[0], related, value)
             elif kind == "min_pulse_width":
-                width = (related, lookup(*table(library, _groups(timing, "rise_constraint")), slew))
+                width = (related, lookup(*table(library, timing.one("rise_constraint")), slew))
     if setup or hold:
         if not (setup and hold) or setup[:2] != hold[:2]:
             raise CharacteriseError(f"{name}: a setup without its hold")
