@@ -4,10 +4,6 @@
 * slot width, set for each rate below, and the inputs of the operating points
 .param ut = 125p sel = 0 bit0 = 1 bit1 = 0
 
-* ramp ends around the start of slot k
-.func before(k) {k * ut - tedge / 2}
-.func after(k) {k * ut + tedge / 2}
-
 vdd VDD 0 {vdd}
 vss VSS 0 0
 vssd VSSD 0 0
@@ -17,29 +13,14 @@ xbias IREF VBN VDD VSS ucml_bias
 * Start the operating point near the bias. With an ideal reference source the bias loop has no other DC path, and the search can diverge.
 .nodeset v(VBN)=0.5 v(IREF)=0.5
 
-* half-rate select, S = 1 in the odd slots
-vs IS 0 dc {lo + sel * (hi - lo)} pulse({lo} {hi} {before(1)} {tedge} {tedge} {ut - tedge} {2 * ut})
-vsn IS_N 0 dc {hi - sel * (hi - lo)} pulse({hi} {lo} {before(1)} {tedge} {tedge} {ut - tedge} {2 * ut})
-
-* The stream is the last byte of PATTERN in benches/bitstream.py, PATTERN and its first two bits. Bit k sits in
-* slot k, from k * ut. A0 carries the even bits and A1 the odd bits, and each input changes in the middle of the
-* slot in which the other one is selected.
-va0 IA0 0 dc {lo + bit0 * (hi - lo)}
-+ pwl(0 {hi} {before(3.5)} {hi} {after(3.5)} {lo} {before(7.5)} {lo} {after(7.5)} {hi} {before(19.5)} {hi}
-+ {after(19.5)} {lo} {before(21.5)} {lo} {after(21.5)} {hi} {before(23.5)} {hi} {after(23.5)} {lo} {before(27.5)} {lo}
-+ {after(27.5)} {hi} {before(29.5)} {hi} {after(29.5)} {lo} {before(31.5)} {lo} {after(31.5)} {hi} {before(35.5)} {hi}
-+ {after(35.5)} {lo} {before(39.5)} {lo} {after(39.5)} {hi})
-va0n IA0_N 0 dc {hi - bit0 * (hi - lo)}
-+ pwl(0 {lo} {before(3.5)} {lo} {after(3.5)} {hi} {before(7.5)} {hi} {after(7.5)} {lo} {before(19.5)} {lo}
-+ {after(19.5)} {hi} {before(21.5)} {hi} {after(21.5)} {lo} {before(23.5)} {lo} {after(23.5)} {hi} {before(27.5)} {hi}
-+ {after(27.5)} {lo} {before(29.5)} {lo} {after(29.5)} {hi} {before(31.5)} {hi} {after(31.5)} {lo} {before(35.5)} {lo}
-+ {after(35.5)} {hi} {before(39.5)} {hi} {after(39.5)} {lo})
-va1 IA1 0 dc {lo + bit1 * (hi - lo)}
-+ pwl(0 {hi} {before(6.5)} {hi} {after(6.5)} {lo} {before(16.5)} {lo} {after(16.5)} {hi} {before(18.5)} {hi}
-+ {after(18.5)} {lo} {before(28.5)} {lo} {after(28.5)} {hi} {before(38.5)} {hi} {after(38.5)} {lo})
-va1n IA1_N 0 dc {hi - bit1 * (hi - lo)}
-+ pwl(0 {lo} {before(6.5)} {lo} {after(6.5)} {hi} {before(16.5)} {hi} {after(16.5)} {lo} {before(18.5)} {lo}
-+ {after(18.5)} {hi} {before(28.5)} {hi} {after(28.5)} {lo} {before(38.5)} {lo} {after(38.5)} {hi})
+* the stream at the legal levels
+.include benches/stream.inc
+bs IS 0 v = {lo} + ({hi} - {lo}) * v(FS)
+bsn IS_N 0 v = {hi} - ({hi} - {lo}) * v(FS)
+ba0 IA0 0 v = {lo} + ({hi} - {lo}) * v(FA0)
+ba0n IA0_N 0 v = {hi} - ({hi} - {lo}) * v(FA0)
+ba1 IA1 0 v = {lo} + ({hi} - {lo}) * v(FA1)
+ba1n IA1_N 0 v = {hi} - ({hi} - {lo}) * v(FA1)
 
 * select and data through buffers at the legal levels
 xdrvs IS IS_N S S_N VBN VDD VSS ucml_buf_x1
