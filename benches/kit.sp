@@ -58,27 +58,28 @@ vfdd FDD 0 pwl(0 0 {rb(2n)} 0 {re(2n)} 1 {rb(6n)} 1 {re(6n)} 0)
 vfcd FCD 0 pwl(0 1 {rb(1n)} 1 {re(1n)} 0 {rb(3n)} 0 {re(3n)} 1 {rb(5n)} 1 {re(5n)} 0 {rb(7n)} 0 {re(7n)} 1
 + {rb(9n)} 1 {re(9n)} 0)
 
-* Muxes: with S = 0, A0 rises at 2 ns and falls at 4 ns. A1 rises at 5 ns, and S rises at 6 ns (Y rises) and falls
-* at 8 ns (Y falls). A1 falls at 9 ns, S rises at 10 ns, A0 rises at 11 ns, and S falls at 12 ns (Y rises), rises
-* at 14 ns (Y falls) and falls at 15 ns.
-vfa0d FA0D 0 pwl(0 0 {rb(2n)} 0 {re(2n)} 1 {rb(4n)} 1 {re(4n)} 0 {rb(11n)} 0 {re(11n)} 1)
-vfa1d FA1D 0 pwl(0 0 {rb(5n)} 0 {re(5n)} 1 {rb(9n)} 1 {re(9n)} 0)
-vfsd FSD 0 pwl(0 0 {rb(6n)} 0 {re(6n)} 1 {rb(8n)} 1 {re(8n)} 0 {rb(10n)} 0 {re(10n)} 1 {rb(12n)} 1 {re(12n)} 0
-+ {rb(14n)} 0 {re(14n)} 1 {rb(15n)} 1 {re(15n)} 0)
+* Muxes: with S = 0 and A1 = 0, A0 rises at 2 ns and falls at 4 ns. A1 rises at 5 ns, and A0 rises at 6 ns and
+* falls at 8 ns. S rises at 10 ns (Y rises) and falls at 12 ns (Y falls). A1 falls at 13 ns, S rises at 14 ns, A0
+* rises at 15 ns, and S falls at 16 ns (Y rises), rises at 18 ns (Y falls) and falls at 19 ns.
+vfa0d FA0D 0 pwl(0 0 {rb(2n)} 0 {re(2n)} 1 {rb(4n)} 1 {re(4n)} 0 {rb(6n)} 0 {re(6n)} 1 {rb(8n)} 1 {re(8n)} 0
++ {rb(15n)} 0 {re(15n)} 1)
+vfa1d FA1D 0 pwl(0 0 {rb(5n)} 0 {re(5n)} 1 {rb(13n)} 1 {re(13n)} 0)
+vfsd FSD 0 pwl(0 0 {rb(10n)} 0 {re(10n)} 1 {rb(12n)} 1 {re(12n)} 0 {rb(14n)} 0 {re(14n)} 1 {rb(16n)} 1 {re(16n)} 0
++ {rb(18n)} 0 {re(18n)} 1 {rb(19n)} 1 {re(19n)} 0)
 
-* Power: from 16, 26 and 32 ns, eight bits at 1, 2 and 4 Gb/s with every output bit toggling. The buffer's A
+* Power: from 20, 30 and 36 ns, eight bits at 1, 2 and 4 Gb/s with every output bit toggling. The buffer's A
 * toggles every bit; the latch's CLK runs at one cycle a bit and its D toggles in the middle of every hold; the
 * mux's S toggles every bit with A0 = 1 and A1 = 0.
 .func bit(r) {1n / r}
-vfap1 FAP1 0 pulse(0 1 {rb(16n)} {tedge} {tedge} {bit(1) - tedge} {2 * bit(1)} 4)
-vfap2 FAP2 0 pulse(0 1 {rb(26n)} {tedge} {tedge} {bit(2) - tedge} {2 * bit(2)} 4)
-vfap4 FAP4 0 pulse(0 1 {rb(32n)} {tedge} {tedge} {bit(4) - tedge} {2 * bit(4)} 4)
-vfcp1 FCP1 0 pulse(0 1 {rb(16n)} {tedge} {tedge} {bit(1) / 2 - tedge} {bit(1)} 8)
-vfcp2 FCP2 0 pulse(0 1 {rb(26n)} {tedge} {tedge} {bit(2) / 2 - tedge} {bit(2)} 8)
-vfcp4 FCP4 0 pulse(0 1 {rb(32n)} {tedge} {tedge} {bit(4) / 2 - tedge} {bit(4)} 8)
-vfdp1 FDP1 0 pulse(0 1 {rb(16n + 0.75 * bit(1))} {tedge} {tedge} {bit(1) - tedge} {2 * bit(1)} 4)
-vfdp2 FDP2 0 pulse(0 1 {rb(26n + 0.75 * bit(2))} {tedge} {tedge} {bit(2) - tedge} {2 * bit(2)} 4)
-vfdp4 FDP4 0 pulse(0 1 {rb(32n + 0.75 * bit(4))} {tedge} {tedge} {bit(4) - tedge} {2 * bit(4)} 4)
+vfap1 FAP1 0 pulse(0 1 {rb(20n)} {tedge} {tedge} {bit(1) - tedge} {2 * bit(1)} 4)
+vfap2 FAP2 0 pulse(0 1 {rb(30n)} {tedge} {tedge} {bit(2) - tedge} {2 * bit(2)} 4)
+vfap4 FAP4 0 pulse(0 1 {rb(36n)} {tedge} {tedge} {bit(4) - tedge} {2 * bit(4)} 4)
+vfcp1 FCP1 0 pulse(0 1 {rb(20n)} {tedge} {tedge} {bit(1) / 2 - tedge} {bit(1)} 8)
+vfcp2 FCP2 0 pulse(0 1 {rb(30n)} {tedge} {tedge} {bit(2) / 2 - tedge} {bit(2)} 8)
+vfcp4 FCP4 0 pulse(0 1 {rb(36n)} {tedge} {tedge} {bit(4) / 2 - tedge} {bit(4)} 8)
+vfdp1 FDP1 0 pulse(0 1 {rb(20n + 0.75 * bit(1))} {tedge} {tedge} {bit(1) - tedge} {2 * bit(1)} 4)
+vfdp2 FDP2 0 pulse(0 1 {rb(30n + 0.75 * bit(2))} {tedge} {tedge} {bit(2) - tedge} {2 * bit(2)} 4)
+vfdp4 FDP4 0 pulse(0 1 {rb(36n + 0.75 * bit(4))} {tedge} {tedge} {bit(4) - tedge} {2 * bit(4)} 4)
 
 bfa FA 0 v = v(FAD) + v(FAP1) + v(FAP2) + v(FAP4)
 bfd FD 0 v = v(FDD) + v(FDP1) + v(FDP2) + v(FDP4)
@@ -133,8 +134,8 @@ vmode MODE 0 0
 bfstream FST 0 v = v(FA0) + v(FS) * (v(FA1) - v(FA0))
 
 * The latch clock runs at one cycle a slot: transparent in the middle half of each slot, holding while the data
-* changes at the start of the next.
-vfc FC 0 dc 1 pulse(0 1 {ut / 4 - tedge / 2} {tedge} {tedge} {ut / 2 - tedge} {ut})
+* changes at the start of the next. Above 10 Gb/s its ramps leave no flat top.
+vfc FC 0 dc 1 pulse(0 1 {ut / 4 - tedge / 2} {tedge} {tedge} {max(ut / 2 - tedge, 1p)} {ut})
 vhalf HALF 0 0.5
 
 * Serial rate: both muxes from ideal sources, each with one buffer of its own library on its output
@@ -176,68 +177,108 @@ op
 let mode = v(MODE)
 if mode > 0.5
 
-tran 2p 36n 0 5p
+* Each ucml output is timed where it crosses the middle of its own swing, the common level of the pair at rest
+let ubrest = (v(UBY) + v(UBY_N)) / 2
+set ubmid = "$&ubrest"
+let ulrest = (v(ULQ) + v(ULQ_N)) / 2
+set ulmid = "$&ulrest"
+let umrest = (v(UMY) + v(UMY_N)) / 2
+set ummid = "$&umrest"
+tran 2p 40n 0 10p
 
-* Delay of each edge from the middle of its input ramp, at F = 0.5
-meas tran ub_r trig v(FA) val=0.5 td=1.5n rise=1 targ v(UBD) val=0 td=1.5n rise=1
-meas tran ub_f trig v(FA) val=0.5 td=3.5n fall=1 targ v(UBD) val=0 td=3.5n fall=1
+* Delay of each edge from the middle of its input ramp, at F = 0.5. The ucml names ending in n time the partner pin,
+* and the mux names with 1 time A0 while A1 = 1.
+meas tran ub_r trig v(FA) val=0.5 td=1.5n rise=1 targ v(UBY) val=$ubmid td=1.5n rise=1
+meas tran ub_rn trig v(FA) val=0.5 td=1.5n rise=1 targ v(UBY_N) val=$ubmid td=1.5n fall=1
+meas tran ub_f trig v(FA) val=0.5 td=3.5n fall=1 targ v(UBY) val=$ubmid td=3.5n fall=1
+meas tran ub_fn trig v(FA) val=0.5 td=3.5n fall=1 targ v(UBY_N) val=$ubmid td=3.5n rise=1
 meas tran kb_r trig v(FA) val=0.5 td=1.5n rise=1 targ v(KBH) val=0 td=1.5n rise=1
 meas tran kb_f trig v(FA) val=0.5 td=3.5n fall=1 targ v(KBH) val=0 td=3.5n fall=1
-meas tran ul_r trig v(FC) val=0.5 td=2.5n rise=1 targ v(ULD) val=0 td=2.5n rise=1
-meas tran ul_f trig v(FC) val=0.5 td=6.5n rise=1 targ v(ULD) val=0 td=6.5n fall=1
+meas tran ul_r trig v(FC) val=0.5 td=2.5n rise=1 targ v(ULQ) val=$ulmid td=2.5n rise=1
+meas tran ul_rn trig v(FC) val=0.5 td=2.5n rise=1 targ v(ULQ_N) val=$ulmid td=2.5n fall=1
+meas tran ul_f trig v(FC) val=0.5 td=6.5n rise=1 targ v(ULQ) val=$ulmid td=6.5n fall=1
+meas tran ul_fn trig v(FC) val=0.5 td=6.5n rise=1 targ v(ULQ_N) val=$ulmid td=6.5n rise=1
 meas tran kl_r trig v(FC) val=0.5 td=2.5n rise=1 targ v(KLH) val=0 td=2.5n rise=1
 meas tran kl_f trig v(FC) val=0.5 td=6.5n rise=1 targ v(KLH) val=0 td=6.5n fall=1
-meas tran umd_r trig v(FA0) val=0.5 td=1.5n rise=1 targ v(UMD) val=0 td=1.5n rise=1
-meas tran umd_f trig v(FA0) val=0.5 td=3.5n fall=1 targ v(UMD) val=0 td=3.5n fall=1
+meas tran umd_r trig v(FA0) val=0.5 td=1.5n rise=1 targ v(UMY) val=$ummid td=1.5n rise=1
+meas tran umd_rn trig v(FA0) val=0.5 td=1.5n rise=1 targ v(UMY_N) val=$ummid td=1.5n fall=1
+meas tran umd_f trig v(FA0) val=0.5 td=3.5n fall=1 targ v(UMY) val=$ummid td=3.5n fall=1
+meas tran umd_fn trig v(FA0) val=0.5 td=3.5n fall=1 targ v(UMY_N) val=$ummid td=3.5n rise=1
 meas tran kmd_r trig v(FA0) val=0.5 td=1.5n rise=1 targ v(KMH) val=0 td=1.5n rise=1
 meas tran kmd_f trig v(FA0) val=0.5 td=3.5n fall=1 targ v(KMH) val=0 td=3.5n fall=1
-meas tran ums_rr trig v(FS) val=0.5 td=5.5n rise=1 targ v(UMD) val=0 td=5.5n rise=1
-meas tran ums_ff trig v(FS) val=0.5 td=7.5n fall=1 targ v(UMD) val=0 td=7.5n fall=1
-meas tran ums_fr trig v(FS) val=0.5 td=11.5n fall=1 targ v(UMD) val=0 td=11.5n rise=1
-meas tran ums_rf trig v(FS) val=0.5 td=13.5n rise=1 targ v(UMD) val=0 td=13.5n fall=1
-meas tran kms_rr trig v(FS) val=0.5 td=5.5n rise=1 targ v(KMH) val=0 td=5.5n rise=1
-meas tran kms_ff trig v(FS) val=0.5 td=7.5n fall=1 targ v(KMH) val=0 td=7.5n fall=1
-meas tran kms_fr trig v(FS) val=0.5 td=11.5n fall=1 targ v(KMH) val=0 td=11.5n rise=1
-meas tran kms_rf trig v(FS) val=0.5 td=13.5n rise=1 targ v(KMH) val=0 td=13.5n fall=1
+meas tran umd1_r trig v(FA0) val=0.5 td=5.5n rise=1 targ v(UMY) val=$ummid td=5.5n rise=1
+meas tran umd1_rn trig v(FA0) val=0.5 td=5.5n rise=1 targ v(UMY_N) val=$ummid td=5.5n fall=1
+meas tran umd1_f trig v(FA0) val=0.5 td=7.5n fall=1 targ v(UMY) val=$ummid td=7.5n fall=1
+meas tran umd1_fn trig v(FA0) val=0.5 td=7.5n fall=1 targ v(UMY_N) val=$ummid td=7.5n rise=1
+meas tran kmd1_r trig v(FA0) val=0.5 td=5.5n rise=1 targ v(KMH) val=0 td=5.5n rise=1
+meas tran kmd1_f trig v(FA0) val=0.5 td=7.5n fall=1 targ v(KMH) val=0 td=7.5n fall=1
+meas tran ums_rr trig v(FS) val=0.5 td=9.5n rise=1 targ v(UMY) val=$ummid td=9.5n rise=1
+meas tran ums_rrn trig v(FS) val=0.5 td=9.5n rise=1 targ v(UMY_N) val=$ummid td=9.5n fall=1
+meas tran ums_ff trig v(FS) val=0.5 td=11.5n fall=1 targ v(UMY) val=$ummid td=11.5n fall=1
+meas tran ums_ffn trig v(FS) val=0.5 td=11.5n fall=1 targ v(UMY_N) val=$ummid td=11.5n rise=1
+meas tran ums_fr trig v(FS) val=0.5 td=15.5n fall=1 targ v(UMY) val=$ummid td=15.5n rise=1
+meas tran ums_frn trig v(FS) val=0.5 td=15.5n fall=1 targ v(UMY_N) val=$ummid td=15.5n fall=1
+meas tran ums_rf trig v(FS) val=0.5 td=17.5n rise=1 targ v(UMY) val=$ummid td=17.5n fall=1
+meas tran ums_rfn trig v(FS) val=0.5 td=17.5n rise=1 targ v(UMY_N) val=$ummid td=17.5n rise=1
+meas tran kms_rr trig v(FS) val=0.5 td=9.5n rise=1 targ v(KMH) val=0 td=9.5n rise=1
+meas tran kms_ff trig v(FS) val=0.5 td=11.5n fall=1 targ v(KMH) val=0 td=11.5n fall=1
+meas tran kms_fr trig v(FS) val=0.5 td=15.5n fall=1 targ v(KMH) val=0 td=15.5n rise=1
+meas tran kms_rf trig v(FS) val=0.5 td=17.5n rise=1 targ v(KMH) val=0 td=17.5n fall=1
 
 * Supply current over three whole cycles of each power run, from the middle of its second bit
-meas tran iub1 avg i(vsub) from=17.5n to=23.5n
-meas tran iul1 avg i(vsul) from=17.875n to=23.875n
-meas tran ium1 avg i(vsum) from=17.5n to=23.5n
-meas tran ikb1 avg i(vdkb) from=17.5n to=23.5n
-meas tran ikl1 avg i(vdkl) from=17.875n to=23.875n
-meas tran ikm1 avg i(vdkm) from=17.5n to=23.5n
-meas tran iub2 avg i(vsub) from=26.75n to=29.75n
-meas tran iul2 avg i(vsul) from=26.9375n to=29.9375n
-meas tran ium2 avg i(vsum) from=26.75n to=29.75n
-meas tran ikb2 avg i(vdkb) from=26.75n to=29.75n
-meas tran ikl2 avg i(vdkl) from=26.9375n to=29.9375n
-meas tran ikm2 avg i(vdkm) from=26.75n to=29.75n
-meas tran iub4 avg i(vsub) from=32.375n to=33.875n
-meas tran iul4 avg i(vsul) from=32.46875n to=33.96875n
-meas tran ium4 avg i(vsum) from=32.375n to=33.875n
-meas tran ikb4 avg i(vdkb) from=32.375n to=33.875n
-meas tran ikl4 avg i(vdkl) from=32.46875n to=33.96875n
-meas tran ikm4 avg i(vdkm) from=32.375n to=33.875n
+meas tran iub1 avg i(vsub) from=21.5n to=27.5n
+meas tran iul1 avg i(vsul) from=21.875n to=27.875n
+meas tran ium1 avg i(vsum) from=21.5n to=27.5n
+meas tran ikb1 avg i(vdkb) from=21.5n to=27.5n
+meas tran ikl1 avg i(vdkl) from=21.875n to=27.875n
+meas tran ikm1 avg i(vdkm) from=21.5n to=27.5n
+meas tran iub2 avg i(vsub) from=30.75n to=33.75n
+meas tran iul2 avg i(vsul) from=30.9375n to=33.9375n
+meas tran ium2 avg i(vsum) from=30.75n to=33.75n
+meas tran ikb2 avg i(vdkb) from=30.75n to=33.75n
+meas tran ikl2 avg i(vdkl) from=30.9375n to=33.9375n
+meas tran ikm2 avg i(vdkm) from=30.75n to=33.75n
+meas tran iub4 avg i(vsub) from=36.375n to=37.875n
+meas tran iul4 avg i(vsul) from=36.46875n to=37.96875n
+meas tran ium4 avg i(vsum) from=36.375n to=37.875n
+meas tran ikb4 avg i(vdkb) from=36.375n to=37.875n
+meas tran ikl4 avg i(vdkl) from=36.46875n to=37.96875n
+meas tran ikm4 avg i(vdkm) from=36.375n to=37.875n
 
 * Raw values for benches/kit.py, which prints the figures
 echo "kit_raw mode delay"
 echo "kit_raw ub_r $&ub_r"
+echo "kit_raw ub_rn $&ub_rn"
 echo "kit_raw ub_f $&ub_f"
+echo "kit_raw ub_fn $&ub_fn"
 echo "kit_raw kb_r $&kb_r"
 echo "kit_raw kb_f $&kb_f"
 echo "kit_raw ul_r $&ul_r"
+echo "kit_raw ul_rn $&ul_rn"
 echo "kit_raw ul_f $&ul_f"
+echo "kit_raw ul_fn $&ul_fn"
 echo "kit_raw kl_r $&kl_r"
 echo "kit_raw kl_f $&kl_f"
 echo "kit_raw umd_r $&umd_r"
+echo "kit_raw umd_rn $&umd_rn"
 echo "kit_raw umd_f $&umd_f"
+echo "kit_raw umd_fn $&umd_fn"
 echo "kit_raw kmd_r $&kmd_r"
 echo "kit_raw kmd_f $&kmd_f"
+echo "kit_raw umd1_r $&umd1_r"
+echo "kit_raw umd1_rn $&umd1_rn"
+echo "kit_raw umd1_f $&umd1_f"
+echo "kit_raw umd1_fn $&umd1_fn"
+echo "kit_raw kmd1_r $&kmd1_r"
+echo "kit_raw kmd1_f $&kmd1_f"
 echo "kit_raw ums_rr $&ums_rr"
+echo "kit_raw ums_rrn $&ums_rrn"
 echo "kit_raw ums_ff $&ums_ff"
+echo "kit_raw ums_ffn $&ums_ffn"
 echo "kit_raw ums_fr $&ums_fr"
+echo "kit_raw ums_frn $&ums_frn"
 echo "kit_raw ums_rf $&ums_rf"
+echo "kit_raw ums_rfn $&ums_rfn"
 echo "kit_raw kms_rr $&kms_rr"
 echo "kit_raw kms_ff $&kms_ff"
 echo "kit_raw kms_fr $&kms_fr"
@@ -277,13 +318,13 @@ echo "kit_raw kit_mux2_low $&v(KMX)"
 
 * Run the stream at each rate and write the outputs and the select fraction for benches/kit.py, which reads this
 * list of rates from the deck
-set rates = ( 2 3 4 5 6 7 8 10 12 )
+set rates = ( 2 3 4 5 6 7 8 9 10 12 16 )
 set wr_singlescale
 set wr_vecnames
 foreach gbps $rates
   alterparam ut = {1n / $gbps}
   reset
-  let step = 1e-9 / $gbps / 40
+  let step = 1e-9 / $gbps / 30
   let stop = 42e-9 / $gbps
   tran $&step $&stop 0 $&step
   wrdata kit_rate_{$gbps}.txt v(fs) v(half) v(umd) v(kmx) v(ubd) v(uld)

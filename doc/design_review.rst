@@ -323,9 +323,10 @@ against the end of a CI log.
      - The latch and data-path ratios stay binding at 0.7. The select-path
        and rate ratios are stretch rows, printed on every run.
      - The ``kit`` bench on every CI run.
-     - open: the kit comparison. ``kit_latch_delay`` and
-       ``kit_mux2_data_delay`` are pending, and the stretch rows are noted as
-       not measured. They come with the kit bench (issue 15).
+     - covered: the ``kit`` bench runs in every ``signoff run`` at all three
+       corners and both loads. ``kit_latch_delay`` and
+       ``kit_mux2_data_delay`` are met, and the select-path and rate rows are
+       printed as stretch rows.
    * - R26
      - A CML bit passes at 36% of its amplitude and a kit bit only at 80%, so
        a ucml mux that is no faster reads about twice the kit's rate.
@@ -334,7 +335,10 @@ against the end of a CI log.
        amplitude at the bit centre.
      - A test that feeds two equal single-pole models through the judge and
        reads 1.0 within 10%, and the ``kit_mux2_rate`` rows.
-     - open: the kit comparison (issue 15).
+     - covered: ``benches/kit.py`` judges both muxes with the share of
+       160 mV over the ucml mux's static differential, and
+       ``tests/test_kit.py`` reads a ratio of 1.0 from two equal single
+       poles and about 2.0 from poles of 100 and 200 ps.
    * - R27
      - A datasheet written by hand keeps old figures after a change that
        ``rebuilt`` forces into the Liberty, and CI stays green.

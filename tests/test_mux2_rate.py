@@ -15,6 +15,7 @@ import mux2_rate
 from bitstream import BenchError
 
 DECK = ROOT / "benches" / "mux2.sp"
+STREAM_SOURCES = ROOT / "benches" / "stream.inc"
 LEVELS = {"SIGNOFF_LEVEL_LOW": "0.35", "SIGNOFF_LEVEL_HIGH": "0.03"}
 CORNER = {"vdd": 1.2, "level_low": 0.35, "level_high": 0.03}
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
@@ -91,10 +92,12 @@ def spice_value(text, names):
     return eval(text, {"__builtins__": {}}, names)
 
 
-def deck_lines():
+def deck_lines(path=DECK):
     lines = []
-    for line in DECK.read_text().splitlines():
-        if line.startswith("+"):
+    for line in path.read_text().splitlines():
+        if line.lower().startswith(".include"):
+            lines.extend(deck_lines(ROOT / line.split()[1]))
+        elif line.startswith("+"):
             lines[-1] += " " + line[1:]
         elif line.strip() and not line.startswith("*"):
             lines.append(line)
@@ -152,21 +155,26 @@ def source_at(kind, values, at):
 def test_deck_carries_the_stream(gbps):
     ut = 1e-9 / gbps
     names = deck_names(ut)
-    hi, lo = names["hi"], names["lo"]
-    sources = {name: deck_source(name, names) for name in ("vs", "vsn", "va0", "va0n", "va1", "va1n")}
+    sources = {name: deck_source(name, names) for name in ("vfs", "vfa0", "vfa1")}
     stream = mux2_rate.STREAM
     print(f"checking {len(stream)} slots of {ut * 1e12:.0f} ps")
     for index, bit in enumerate(stream):
         centre = (index + 0.5) * ut
-        select = hi if index % 2 else lo
-        assert source_at(*sources["vs"], centre) == pytest.approx(select), f"S in slot {index}"
-        assert source_at(*sources["vsn"], centre) == pytest.approx(hi + lo - select), f"S_N in slot {index}"
-        data = "va0" if index % 2 == 0 else "va1"
-        level = hi if bit == "1" else lo
+        assert source_at(*sources["vfs"], centre) == pytest.approx(index % 2), f"S in slot {index}"
+        data = "vfa0" if index % 2 == 0 else "vfa1"
         # The selected input holds its bit from the middle of the slot before to the middle of the slot after
         for at in (max(index - 0.35, 0) * ut, centre, (index + 1.35) * ut):
-            assert source_at(*sources[data], at) == pytest.approx(level), f"{data} for bit {index}"
-            assert source_at(*sources[data + "n"], at) == pytest.approx(hi + lo - level), f"{data}n for bit {index}"
+            assert source_at(*sources[data], at) == pytest.approx(int(bit)), f"{data} for bit {index}"
+
+
+def test_deck_drives_the_stream_at_the_legal_levels():
+    lines = deck_lines()
+    print("checking the select and data pins against their fractions")
+    for net, fraction in (("IS", "FS"), ("IA0", "FA0"), ("IA1", "FA1")):
+        assert any(line.split()[1:] == [net, "0", "v", "=", "{lo}", "+", "({hi}", "-", "{lo})", "*", f"v({fraction})"]
+                   for line in lines), net
+        assert any(line.split()[1:] == [f"{net}_N", "0", "v", "=", "{hi}", "-", "({hi}", "-", "{lo})", "*",
+                                        f"v({fraction})"] for line in lines), f"{net}_N"
 
 
 def test_deck_matches_the_judge():
