@@ -19,10 +19,20 @@ lib: $(VENV)/installed
 	$(PYTHON) -m ucml.characterise --out build/lib
 	$(PYTHON) -m ucml.characterise.verilog --lib build/lib/ucml_$(TYPICAL).lib --out build/verilog
 
+# The datasheet needs the spec tables of a signoff run, so views copies what make datasheet last wrote and never runs it
 views: all
 	cp build/lef/*.lef lef/
 	cp build/lib/*.lib lib/
 	cp build/verilog/*.v verilog/
+	cp build/doc/datasheet.md build/doc/delay_load.svg doc/
+
+# Write the datasheet and its delay plot from the built Liberty and the spec tables of signoff run signoff/ucml.toml
+datasheet: $(VENV)/installed
+	$(PYTHON) -m ucml.datasheet --lib build/lib --spec build/signoff/ucml/spec --out build/doc
+
+# Compare the committed datasheet and plot with the build at three significant figures
+datasheet-check: $(VENV)/installed
+	$(PYTHON) -m ucml.datasheet.compare doc/datasheet.md build/doc/datasheet.md doc/delay_load.svg build/doc/delay_load.svg
 
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
@@ -37,4 +47,4 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-.PHONY: all gds cells lib views test check
+.PHONY: all gds cells lib views datasheet datasheet-check test check

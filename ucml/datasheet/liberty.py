@@ -1,0 +1,89 @@
+# Liberty and LEF figures of the datasheet
+import re
+from pathlib import Path
+
+from ..characterise import CharacteriseError
+from ..characterise.libread import lookup, read, table
+from . import DatasheetError
+
+DELAY_TYPES = ("combinational", "rising_edge")
+EDGES = ("cell_rise", "cell_fall")
+KIT_LIBRARY = "libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_{corner}.lib"
+
+
+def library(path):
+    try:
+        return read(path)
+    except CharacteriseError as error:
+        raise DatasheetError(str(error)) from None
+
+
+def cell(library, name):
+    try:
+        return library.child("cell", name)
+    except CharacteriseError as error:
+        raise DatasheetError(f"{library.args[0]}: {error}") from None
+
+
+def area(library, name):
+    try:
+        return float(cell(library, name).attributes["area"])
+    except (KeyError, ValueError):
+        raise DatasheetError(f"{library.args[0]}: cell {name} has no area") from None
+
+
+def lef_area(folder, name):
+    path = Path(folder) / f"{name}.lef"
+    if not path.is_file():
+        raise DatasheetError(f"{path}: no LEF for the cell's area")
+    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not found:
+        raise DatasheetError(f"{path}: no SIZE line")
+    return float(found.group(1)) * float(found.group(2))
+
+
+def kit_path(pdk_root, kit, corner):
+    return Path(pdk_root) / kit / KIT_LIBRARY.format(corner=corner)
+
+
+# Take the later of the rising and falling output edges of one timing group
+def worst_edge(library, timing, slew, load):
+    try:
+        return max(lookup(*table(library, timing.one(edge)), slew, load) for edge in EDGES)
+    except CharacteriseError as error:
+        raise DatasheetError(f"{library.args[0]}: {error}") from None
+
+
+# Collect the delay arcs onto a list of output pins, in the order of the Liberty, keyed "RELATED to OUTPUT"
+def arcs(library, name, outputs):
+    found = {}
+    for pin in outputs:
+        try:
+            group = cell(library, name).child("pin", pin)
+        except CharacteriseError as error:
+            raise DatasheetError(f"{library.args[0]}: {error}") from None
+        for timing in group.children("timing"):
+            if timing.attributes.get("timing_type", "combinational") in DELAY_TYPES:
+                found.setdefault(f"{timing.attributes['related_pin']} to {outputs[0]}", []).append(timing)
+    if not found:
+        raise DatasheetError(f"{library.args[0]}: cell {name} has no delay arc onto {' or '.join(outputs)}")
+    return found
+
+
+# Give each arc the worst edge of either output of its pair
+def delays(library, name, outputs, slew, load):
+    return {arc: max(worst_edge(library, timing, slew, load) for timing in timings)
+            for arc, timings in arcs(library, name, outputs).items()}
+
+
+# Give a signal input the greater capacitance of the pin and its partner
+def input_capacitance(library, name, pins):
+    values = []
+    for pin in pins:
+        try:
+            values.append(float(cell(library, name).child("pin", pin).attributes["capacitance"]))
+        except CharacteriseError as error:
+            raise DatasheetError(f"{library.args[0]}: {error}") from None
+        except (KeyError, ValueError):
+            raise DatasheetError(f"{library.args[0]}: pin {pin} of {name} has no capacitance") from None
+    return max(values)

@@ -11,6 +11,8 @@ Both create the project venv `.venv` on first use and install the package's requ
 
 `make` writes every view into `build/` in two steps. `make cells` draws every cell, writes its LEF and extracts it with `signoff extract` (`make gds` stops after the drawing), and `make lib` characterises the extracted cells into one Liberty file a corner and writes the Verilog delays. `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`. How the cells are characterised and what the Liberty figures mean is in `doc/characterisation.md`.
 
+The datasheet `doc/datasheet.md` and its plot `doc/delay_load.svg` are made by `make datasheet` from the built Liberty and the spec tables that `signoff run signoff/ucml.toml` leaves in `build/signoff/ucml/spec/`, so you run signoff first. `make datasheet-check` compares both with the committed copies, and fails on any change to the text or on any number that differs at three significant figures. CI runs both after signoff. `make views` copies the last datasheet build into `doc/`, but never makes it, because that needs a signoff run.
+
 Every layout dimension comes from the kit's rule file, layer file and technology LEF under `$PDK_ROOT`, from the hardening rules in `ucml/rules.py`, or from constants of the template in `ucml/template.py`. Device sizes are circuit parameters and are given once for each cell in `ucml/sizing.py`. The hand-written netlists in `cdl/` must carry the same sizes.
 
 The project needs the `signoff` tool. `signoff run signoff/ucml.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`. The specification part, `signoff/ucml.limits.toml`, is a locked copy and is never edited here.
