@@ -39,6 +39,13 @@ LONGEST_DELAY = 2e-9
 
 # Supply currents: the ucml cells' tails at 4 Gb/s, the kit cells' supplies at each rate
 POWER_RATES = (1, 2, 4)
+
+# Power windows of the deck, three whole cycles from the middle of the second bit, later for the latches
+WINDOWS = {
+    "bit": {1: (21.5e-9, 27.5e-9), 2: (30.75e-9, 33.75e-9), 4: (36.375e-9, 37.875e-9)},
+    "latch": {1: (21.875e-9, 27.875e-9), 2: (30.9375e-9, 33.9375e-9), 4: (36.46875e-9, 37.96875e-9)},
+}
+LATCHES = ("iul", "ikl")
 UNITS = {"gbps": "Gb/s", "ghz": "GHz"}
 PAIRS = {
     "buf_x1": ("ucml_buf_x1", "iub", "sg13g2_buf_1", "ikb", "gbps"),
@@ -120,6 +127,17 @@ def crossover(rates, powers, level):
     return mean_rate + (level - mean_power) / slope
 
 
+# An output toggles every bit when its sixth crossing after the window opens comes before it closes
+def toggled(values, key, rate):
+    name = f"t{key[1:]}{rate}"
+    if name not in values:
+        raise BenchError(f"the deck printed no {name}")
+    if not values[name]:
+        return False
+    _, end = WINDOWS["latch" if key in LATCHES else "bit"][rate]
+    return number(values, name) < end
+
+
 def delay_figures(values, vdd):
     lines = []
     worst = worst_edges(values)
@@ -134,15 +152,24 @@ def delay_figures(values, vdd):
             raise BenchError(f"{ucml} draws {tail:g} A from its VSS source, so its tail is off")
         ucml_power = tail * vdd * 1e6
         lines.append(f"{ucml}_uw = {ucml_power:.3f}")
-        powers = []
+        if not toggled(values, ucml_key, POWER_RATES[-1]):
+            raise BenchError(f"{ucml} did not toggle every bit at {POWER_RATES[-1]} {UNITS[unit]}")
+        rates, powers = [], []
         for rate in POWER_RATES:
             current = number(values, f"{kit_key}{rate}")
             if current >= 0:
                 raise BenchError(f"{kit} draws {-current:g} A from its VDD source at {rate} {UNITS[unit]}, "
                                  "so it is not supplied")
+            if not toggled(values, kit_key, rate):
+                print(f"note: {kit} did not toggle every bit at {rate} {UNITS[unit]}, so its power there is left out")
+                continue
+            rates.append(rate)
             powers.append(-current * vdd * 1e6)
             lines.append(f"{kit}_uw_{rate}{unit[0]} = {powers[-1]:.4f}")
-        lines.append(f"{short}_crossover_{unit} = {crossover(POWER_RATES, powers, ucml_power):.4f}")
+        if len(rates) < 2:
+            print(f"note: {kit} toggled every bit at fewer than two rates, so it has no cross-over")
+            continue
+        lines.append(f"{short}_crossover_{unit} = {crossover(rates, powers, ucml_power):.4f}")
     return lines
 
 

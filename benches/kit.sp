@@ -245,6 +245,26 @@ meas tran ikb4 avg i(vdkb) from=36.375n to=37.875n
 meas tran ikl4 avg i(vdkl) from=36.46875n to=37.96875n
 meas tran ikm4 avg i(vdkm) from=36.375n to=37.875n
 
+* Sixth output crossing after each power window opens, which must come before it closes
+meas tran tub1 when v(UBD)=0 td=21.5n cross=6
+meas tran tul1 when v(ULD)=0 td=21.875n cross=6
+meas tran tum1 when v(UMD)=0 td=21.5n cross=6
+meas tran tkb1 when v(KBH)=0 td=21.5n cross=6
+meas tran tkl1 when v(KLH)=0 td=21.875n cross=6
+meas tran tkm1 when v(KMH)=0 td=21.5n cross=6
+meas tran tub2 when v(UBD)=0 td=30.75n cross=6
+meas tran tul2 when v(ULD)=0 td=30.9375n cross=6
+meas tran tum2 when v(UMD)=0 td=30.75n cross=6
+meas tran tkb2 when v(KBH)=0 td=30.75n cross=6
+meas tran tkl2 when v(KLH)=0 td=30.9375n cross=6
+meas tran tkm2 when v(KMH)=0 td=30.75n cross=6
+meas tran tub4 when v(UBD)=0 td=36.375n cross=6
+meas tran tul4 when v(ULD)=0 td=36.46875n cross=6
+meas tran tum4 when v(UMD)=0 td=36.375n cross=6
+meas tran tkb4 when v(KBH)=0 td=36.375n cross=6
+meas tran tkl4 when v(KLH)=0 td=36.46875n cross=6
+meas tran tkm4 when v(KMH)=0 td=36.375n cross=6
+
 * Raw values for benches/kit.py, which prints the figures
 echo "kit_raw mode delay"
 echo "kit_raw ub_r $&ub_r"
@@ -301,6 +321,24 @@ echo "kit_raw ium4 $&ium4"
 echo "kit_raw ikb4 $&ikb4"
 echo "kit_raw ikl4 $&ikl4"
 echo "kit_raw ikm4 $&ikm4"
+echo "kit_raw tub1 $&tub1"
+echo "kit_raw tul1 $&tul1"
+echo "kit_raw tum1 $&tum1"
+echo "kit_raw tkb1 $&tkb1"
+echo "kit_raw tkl1 $&tkl1"
+echo "kit_raw tkm1 $&tkm1"
+echo "kit_raw tub2 $&tub2"
+echo "kit_raw tul2 $&tul2"
+echo "kit_raw tum2 $&tum2"
+echo "kit_raw tkb2 $&tkb2"
+echo "kit_raw tkl2 $&tkl2"
+echo "kit_raw tkm2 $&tkm2"
+echo "kit_raw tub4 $&tub4"
+echo "kit_raw tul4 $&tul4"
+echo "kit_raw tum4 $&tum4"
+echo "kit_raw tkb4 $&tkb4"
+echo "kit_raw tkl4 $&tkl4"
+echo "kit_raw tkm4 $&tkm4"
 
 else
 

@@ -347,7 +347,12 @@ against the end of a CI log.
        signoff's spec tables of the same run, and CI fails when it differs
        from the committed one at three significant figures.
      - That comparison in ``.ci/run``, with its test of a changed figure.
-     - open: the datasheet (issue 15).
+     - covered: ``make datasheet`` writes ``build/doc/datasheet.md`` and
+       its delay plot from ``build/lib`` and the spec tables of the same
+       ``signoff run``, the ``datasheet`` stage of ``.ci/run`` compares both
+       with ``doc/`` by ``make datasheet-check``, and
+       ``tests/test_datasheet.py`` fails on a figure changed at the third
+       significant figure in either direction.
 
 Status
 ------

@@ -9,7 +9,8 @@ import pytest
 
 from ucml.datasheet import compare, differs, figure, tables
 from ucml.datasheet.__main__ import main
-from ucml.datasheet.liberty import delays, input_capacitance, library
+from ucml.datasheet import DatasheetError
+from ucml.datasheet.liberty import constraint, delays, input_capacitance, library
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -226,6 +227,23 @@ def test_worst_of_rise_and_fall():
     assert delays(edges, "edges", ["Z"], 0.03, 0.01) == {"A to Z": pytest.approx(0.04)}
     assert delays(edges, "edges", ["Y", "Z"], 0.03, 0.01) == {"A to Y": pytest.approx(0.05)}
     assert delays(edges, "edges", ["Z", "Y"], 0.03, 0.01) == {"A to Z": pytest.approx(0.05)}
+
+
+@pytest.mark.parametrize("pin", ["C", "E"])
+def test_greater_constraint_of_rise_and_fall(pin):
+    edges = library(CASES / "edges.lib")
+    assert constraint(edges, "edges", pin, "setup_falling", 0.05) == pytest.approx(0.07)
+
+
+@pytest.mark.parametrize("pin, timing_type, message", [
+    ("E", "hold_falling", "holds no table"),
+    ("C", "hold_falling", "0 hold_falling groups"),
+    ("Q", "setup_falling", "no pin Q"),
+])
+def test_missing_constraint_fails(pin, timing_type, message):
+    edges = library(CASES / "edges.lib")
+    with pytest.raises(DatasheetError, match=message):
+        constraint(edges, "edges", pin, timing_type, 0.05)
 
 
 def test_greater_capacitance_of_a_pair():

@@ -43,6 +43,10 @@ def delay_values(**changes):
     for key, power in KIT_POWER_UW.items():
         for rate in kit.POWER_RATES:
             values[f"{key}{rate}"] = f"{-power * rate * 1e-6 / VDD:.6e}"
+    for key in list(TAILS) + list(KIT_POWER_UW):
+        for rate in kit.POWER_RATES:
+            start, end = kit.WINDOWS["latch" if key in kit.LATCHES else "bit"][rate]
+            values[f"t{key[1:]}{rate}"] = f"{end - 0.25e-9 / rate:.6e}"
     values.update(changes)
     return values
 
@@ -158,6 +162,51 @@ def test_crossover_needs_a_rising_power(powers):
 def test_crossover_of_an_offset_line():
     # 5 uW of leakage and 10 uW a Gb/s reach 105 uW at 10 Gb/s
     assert kit.crossover((1, 2, 4), (15.0, 25.0, 45.0), 105.0) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("late, counted", [(-1e-13, True), (1e-13, False)])
+def test_kit_power_needs_every_bit_toggled(late, counted, capsys):
+    _, end = kit.WINDOWS["latch"][4]
+    found = figures(kit.delay_figures(delay_values(tkl4=f"{end + late:.9e}"), VDD))
+    assert ("sg13g2_dlhq_1_uw_4g" in found) is counted
+    if counted:
+        assert found["latch_crossover_ghz"] == pytest.approx(306e-6 * VDD * 1e6 / 41.5, rel=1e-4)
+    else:
+        assert "sg13g2_dlhq_1 did not toggle every bit at 4 GHz" in capsys.readouterr().out
+        # The line through 1 and 2 GHz alone still reaches the ucml power
+        assert found["latch_crossover_ghz"] == pytest.approx(306e-6 * VDD * 1e6 / 41.5, rel=1e-4)
+
+
+def test_kit_power_without_a_sixth_crossing_is_left_out(capsys):
+    found = figures(kit.delay_figures(delay_values(tkb2="", tkb4=""), VDD))
+    assert "sg13g2_buf_1_uw_2g" not in found and "buf_x1_crossover_gbps" not in found
+    assert "fewer than two rates" in capsys.readouterr().out
+
+
+def test_ucml_cell_that_does_not_toggle_fails():
+    with pytest.raises(BenchError, match="ucml_mux2 did not toggle every bit at 4 Gb/s"):
+        kit.delay_figures(delay_values(tum4=""), VDD)
+
+
+def test_toggle_time_missing_from_the_deck_fails():
+    values = delay_values()
+    del values["tkm1"]
+    with pytest.raises(BenchError, match="printed no tkm1"):
+        kit.delay_figures(values, VDD)
+
+
+def test_deck_windows_match_the_script():
+    text = DECK.read_text()
+    keys = {"ub": "bit", "um": "bit", "kb": "bit", "km": "bit", "ul": "latch", "kl": "latch"}
+    for key, kind in keys.items():
+        for rate in kit.POWER_RATES:
+            start, end = kit.WINDOWS[kind][rate]
+            average = re.search(rf"^meas tran i{key}{rate} avg \S+ from=(\S+)n to=(\S+)n$", text, re.M)
+            toggle = re.search(rf"^meas tran t{key}{rate} when \S+=0 td=(\S+)n cross=6$", text, re.M)
+            assert average and toggle, (key, rate)
+            assert float(average.group(1)) * 1e-9 == pytest.approx(start)
+            assert float(average.group(2)) * 1e-9 == pytest.approx(end)
+            assert float(toggle.group(1)) * 1e-9 == pytest.approx(start)
 
 
 def test_unsupplied_kit_cell_fails():
@@ -375,3 +424,11 @@ def test_deck_matches_the_script():
     needed |= {"ucml_mux2_high", "ucml_mux2_low", "kit_mux2_high", "kit_mux2_low"}
     assert needed <= printed, sorted(needed - printed)
     assert ".include benches/stream.inc" in text
+
+
+def test_only_the_toggle_measures_may_fail():
+    import tomllib
+    config = tomllib.loads((ROOT / "signoff" / "ucml.toml").read_text())
+    bench = next(bench for bench in config["bench"] if bench["name"] == "kit")
+    toggles = set(re.findall(r"^meas tran (t\w+) when", DECK.read_text(), re.M))
+    assert set(bench["may_fail"]) == toggles and len(toggles) == 18

@@ -11,6 +11,7 @@ class Cell:
     tail: str = ""
     toggle: str = ""
     power: str = ""
+    benches: tuple = ()
 
 
 @dataclass(frozen=True)
@@ -34,11 +35,16 @@ class Power:
 
 CELLS = (
     Cell("ucml_buf_x1", "Y = A", "sg13g2_buf_1",
-         "buf_x1_swing", "buf_x1_tail_current", "buf_x1_toggle", "kit_ucml_buf_x1_power"),
+         "buf_x1_swing", "buf_x1_tail_current", "buf_x1_toggle", "kit_ucml_buf_x1_power",
+         (("swing over Itail x RL, least", "buf_x1_swing_ratio", "least"),
+          ("delay of the pair's difference, worst edge", "buf_x1_delay", "greatest"))),
     Cell("ucml_latch", "Q = D while CLK = 1, held while CLK = 0", "sg13g2_dlhq_1",
-         "latch_swing", "latch_tail_current", "latch_toggle", "kit_ucml_latch_power"),
+         "latch_swing", "latch_tail_current", "latch_toggle", "kit_ucml_latch_power",
+         (("swing over Itail x RL, least", "latch_swing_ratio", "least"),
+          ("held differential, D opposite, least", "latch_held", "least"))),
     Cell("ucml_mux2", "Y = S ? A1 : A0", "sg13g2_mux2_1",
-         "mux2_swing", "mux2_tail_current", "mux2_rate", "kit_ucml_mux2_power"),
+         "mux2_swing", "mux2_tail_current", "mux2_rate", "kit_ucml_mux2_power",
+         (("swing over Itail x RL, least", "mux2_swing_ratio", "least"),)),
     Cell("ucml_bias", "makes VBN from IREF"),
     Cell("ucml_tap", "substrate ties on the rails and the bias track"),
 )
@@ -81,6 +87,7 @@ def row_names():
     names = []
     for cell in CELLS:
         names += [name for name in (cell.swing, cell.tail, cell.toggle, cell.power) if name]
+        names += [name for _, name, _ in cell.benches]
     for comparison in DELAYS + (RATE,):
         names += [comparison.ucml, comparison.kit, comparison.ratio]
     for power in POWERS:

@@ -87,3 +87,25 @@ def input_capacitance(library, name, pins):
         except (KeyError, ValueError):
             raise DatasheetError(f"{library.args[0]}: pin {pin} of {name} has no capacitance") from None
     return max(values)
+
+
+# Give a constraint of one pin at one slew on both of its indices, the greater of its rise and fall tables
+def constraint(library, name, pin, timing_type, slew):
+    try:
+        timings = [timing for timing in cell(library, name).child("pin", pin).children("timing")
+                   if timing.attributes.get("timing_type") == timing_type]
+    except CharacteriseError as error:
+        raise DatasheetError(f"{library.args[0]}: {error}") from None
+    if len(timings) != 1:
+        raise DatasheetError(f"{library.args[0]}: {len(timings)} {timing_type} groups on {name} {pin}, expected one")
+    values = []
+    for kind in ("rise_constraint", "fall_constraint"):
+        for group in timings[0].children(kind):
+            try:
+                first, second, rows = table(library, group)
+                values.append(lookup(first, second, rows, slew, slew))
+            except CharacteriseError as error:
+                raise DatasheetError(f"{library.args[0]}: {error}") from None
+    if not values:
+        raise DatasheetError(f"{library.args[0]}: {timing_type} on {name} {pin} holds no table")
+    return max(values)

@@ -3,12 +3,19 @@ import re
 
 from . import COMMAND, DatasheetError, figure
 from .layout import BIAS_TAIL, BIAS_VBN, CELLS, DELAYS, POWERS, RATE
-from .liberty import delays, input_capacitance
+from .liberty import constraint, delays, input_capacitance
 from .tables import NOT_MEASURED, where
 
 PS = 1000.0
 FF = 1000.0
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
+
+# Constraints of the latch at the fan-out slew on both pins
+CONSTRAINTS = {
+    "ucml_latch": (("setup D to CLK falling", "D", "setup_falling"),
+                   ("hold D to CLK falling", "D", "hold_falling"),
+                   ("least CLK pulse width", "CLK", "min_pulse_width")),
+}
 
 
 # Read a SPICE capacitance such as 5f as femtofarads
@@ -100,9 +107,11 @@ class Sheet:
         text = ["", "## Figures at each corner", "",
                 "Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one ucml_buf_x1, which "
                 "is also the point of the Verilog `specify` blocks. Each delay is the worst edge of either output of "
-                "the pair, and each input capacitance the greater of the pin and its partner. Swing, tail current, "
-                "toggle rate and supply power are signoff's figures on the extracted netlists. The supply power is the "
-                "greater of the kit bench's two loads.", "",
+                "the pair, each latch constraint the greater of its two tables at that slew on both pins, and each input "
+                "capacitance the greater of the pin and its partner. A figure named after a spec row is signoff's, on the "
+                "extracted netlists. The buffer bench of the specification drives ucml_buf_x1 from a ucml_buf_x1 and "
+                "times the crossing of the pair's difference, where the next stage switches, so it reads less than the "
+                "Liberty's slower pin. The supply power is the greater of the kit bench's two loads.", "",
                 table(["corner", "input slew (ps)", "load (fF)"],
                       [[name, figure(points[name][0] * PS), figure(points[name][1] * FF)] for name in names])]
         header = ["figure", "unit", "from", *names]
@@ -118,8 +127,13 @@ class Sheet:
                 ["tail current, least to greatest", self.unit(cell.tail), cell.tail,
                  *(self.value(cell.tail, name, "range") for name in names)],
             ]
+            for label, row, pick in cell.benches:
+                lines.append([label, self.unit(row), row, *(self.value(row, name, pick) for name in names)])
             for arc in arcs[names[0]]:
                 lines.append([f"delay {arc}", "ps", "Liberty", *(figure(arcs[name][arc] * PS) for name in names)])
+            for label, pin, timing_type in CONSTRAINTS.get(cell.name, ()):
+                lines.append([label, "ps", "Liberty", *(figure(constraint(self.libraries[name], cell.name, pin, timing_type,
+                                                                          points[name][0]) * PS) for name in names)])
             for pin in pins.inputs:
                 lines.append([f"input capacitance {pin}", "fF", "Liberty",
                               *(figure(input_capacitance(self.libraries[name], cell.name, [pin, pins.complement[pin]]) * FF)

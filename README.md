@@ -22,3 +22,5 @@ The tests also run ngspice, `signoff extract` and one run of the kit's `run_drc.
 `make check` runs the project's own checks on the built cells: ring continuity, pair drain spacing, and the template against the committed LEF. The checks and the rule test are described in `doc/checks.md`, and ucml_tap in `doc/tap.md`.
 
 The template, the stage sizes and the measurements behind them are in `doc/template.md`. The schematic testbenches that chose the sizes are in `benches/schematic/` (see its README), and the signoff benches of the drawn cells are `benches/*.sp`. While you work on a cell, `signoff sim signoff/ucml.toml BENCH` prints a bench's figures on the extracted netlists. The mux2 bench writes one waveform for each data rate, and its post script `benches/mux2_rate.py` judges them with the legal levels that signoff passes in `SIGNOFF_LEVEL_LOW` and `SIGNOFF_LEVEL_HIGH`.
+
+The `kit` bench (`benches/kit.sp` with `benches/kit.py`) measures each ucml cell beside its kit counterpart, sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1, in one deck: delays at 5 fF and 20 fF, supply power at 1, 2 and 4 Gb/s, the serial rates of both muxes, and the toggle rates of ucml_buf_x1 and ucml_latch. How it drives and judges the cells is in `doc/kit.md`, and its figures are in the datasheet.
