@@ -3,6 +3,7 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= python3
 TYPICAL := typ_1p20V_25C
+KIT_CELLS := sg13g2_buf_1 sg13g2_dlhq_1 sg13g2_mux2_1
 
 all: cells lib
 
@@ -10,9 +11,10 @@ all: cells lib
 gds: $(VENV)/installed
 	$(PYTHON) -m ucml.build --out build
 
-# Extract the drawn cells as signoff does
+# Extract the drawn cells as signoff does, and the kit cells that the kit bench sets beside them
 cells: gds
 	signoff extract signoff/ucml.toml
+	signoff extract signoff/ucml.toml $(KIT_CELLS)
 
 # Characterise the extracted cells at every locked corner, then the Verilog delays from the typical library
 lib: $(VENV)/installed

@@ -9,7 +9,7 @@ On a fresh machine you build and test with:
 
 Both create the project venv `.venv` on first use and install the package's requirements from PyPI into it (`klayout` and `numpy`, and `pytest` for the tests). They need `python3` with its `venv` module and `PDK_ROOT` pointing at the folder that holds `ihp-sg13g2`.
 
-`make` writes every view into `build/` in two steps. `make cells` draws every cell, writes its LEF and extracts it with `signoff extract` (`make gds` stops after the drawing), and `make lib` characterises the extracted cells into one Liberty file a corner and writes the Verilog delays. `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and the datasheet described below into `doc/`. How the cells are characterised and what the Liberty figures mean is in `doc/characterisation.md`.
+`make` writes every view into `build/` in two steps. `make cells` draws every cell, writes its LEF and extracts it with `signoff extract`, together with sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1 for the kit bench (`make gds` stops after the drawing), and `make lib` characterises the extracted cells into one Liberty file a corner and writes the Verilog delays. `make views` copies the built LEF, Liberty and Verilog over the committed files in `lef/`, `lib/` and `verilog/`, and the datasheet described below into `doc/`. How the cells are characterised and what the Liberty figures mean is in `doc/characterisation.md`.
 
 The datasheet `doc/datasheet.md` and its plot `doc/delay_load.svg` are made by `make datasheet` from the built Liberty and the spec tables that `signoff run signoff/ucml.toml` leaves in `build/signoff/ucml/spec/`, so you run signoff first. `make datasheet-check` compares both with the committed copies, and fails on any change to the text or on any number that differs at three significant figures. CI runs both after signoff. `make views` copies the last datasheet build into `doc/`, but never makes it, because that needs a signoff run.
 
