@@ -46,6 +46,11 @@ WINDOWS = {
     "latch": {1: (21.875e-9, 27.875e-9), 2: (30.9375e-9, 33.9375e-9), 4: (36.46875e-9, 37.96875e-9)},
 }
 LATCHES = ("iul", "ikl")
+
+# Each power run starts with the first input edge and ends where the next one starts, and its last output crossing
+# is the eighth, or the seventh for a latch
+RUNS = {1: (20e-9, 30e-9), 2: (30e-9, 36e-9), 4: (36e-9, 40e-9)}
+CROSSINGS = {"bit": 8, "latch": 7}
 UNITS = {"gbps": "Gb/s", "ghz": "GHz"}
 PAIRS = {
     "buf_x1": ("ucml_buf_x1", "iub", "sg13g2_buf_1", "ikb", "gbps"),
@@ -127,14 +132,14 @@ def crossover(rates, powers, level):
     return mean_rate + (level - mean_power) / slope
 
 
-# An output toggles every bit when its sixth crossing after the window opens comes before it closes
+# An output toggled every bit when its last crossing of the power run came before the next run
 def toggled(values, key, rate):
     name = f"t{key[1:]}{rate}"
     if name not in values:
         raise BenchError(f"the deck printed no {name}")
     if not values[name]:
         return False
-    _, end = WINDOWS["latch" if key in LATCHES else "bit"][rate]
+    _, end = RUNS[rate]
     return number(values, name) < end
 
 

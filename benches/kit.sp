@@ -245,25 +245,26 @@ meas tran ikb4 avg i(vdkb) from=36.375n to=37.875n
 meas tran ikl4 avg i(vdkl) from=36.46875n to=37.96875n
 meas tran ikm4 avg i(vdkm) from=36.375n to=37.875n
 
-* Sixth output crossing after each power window opens, which must come before it closes
-meas tran tub1 when v(UBD)=0 td=21.5n cross=6
-meas tran tul1 when v(ULD)=0 td=21.875n cross=6
-meas tran tum1 when v(UMD)=0 td=21.5n cross=6
-meas tran tkb1 when v(KBH)=0 td=21.5n cross=6
-meas tran tkl1 when v(KLH)=0 td=21.875n cross=6
-meas tran tkm1 when v(KMH)=0 td=21.5n cross=6
-meas tran tub2 when v(UBD)=0 td=30.75n cross=6
-meas tran tul2 when v(ULD)=0 td=30.9375n cross=6
-meas tran tum2 when v(UMD)=0 td=30.75n cross=6
-meas tran tkb2 when v(KBH)=0 td=30.75n cross=6
-meas tran tkl2 when v(KLH)=0 td=30.9375n cross=6
-meas tran tkm2 when v(KMH)=0 td=30.75n cross=6
-meas tran tub4 when v(UBD)=0 td=36.375n cross=6
-meas tran tul4 when v(ULD)=0 td=36.46875n cross=6
-meas tran tum4 when v(UMD)=0 td=36.375n cross=6
-meas tran tkb4 when v(KBH)=0 td=36.375n cross=6
-meas tran tkl4 when v(KLH)=0 td=36.46875n cross=6
-meas tran tkm4 when v(KMH)=0 td=36.375n cross=6
+* Last output crossing of each power run: eight for eight toggling bits, seven for a latch, whose first D change
+* waits for the second clock. It must come before the next run starts.
+meas tran tub1 when v(UBD)=0 td=20n cross=8
+meas tran tul1 when v(ULD)=0 td=20n cross=7
+meas tran tum1 when v(UMD)=0 td=20n cross=8
+meas tran tkb1 when v(KBH)=0 td=20n cross=8
+meas tran tkl1 when v(KLH)=0 td=20n cross=7
+meas tran tkm1 when v(KMH)=0 td=20n cross=8
+meas tran tub2 when v(UBD)=0 td=30n cross=8
+meas tran tul2 when v(ULD)=0 td=30n cross=7
+meas tran tum2 when v(UMD)=0 td=30n cross=8
+meas tran tkb2 when v(KBH)=0 td=30n cross=8
+meas tran tkl2 when v(KLH)=0 td=30n cross=7
+meas tran tkm2 when v(KMH)=0 td=30n cross=8
+meas tran tub4 when v(UBD)=0 td=36n cross=8
+meas tran tul4 when v(ULD)=0 td=36n cross=7
+meas tran tum4 when v(UMD)=0 td=36n cross=8
+meas tran tkb4 when v(KBH)=0 td=36n cross=8
+meas tran tkl4 when v(KLH)=0 td=36n cross=7
+meas tran tkm4 when v(KMH)=0 td=36n cross=8
 
 * Raw values for benches/kit.py, which prints the figures
 echo "kit_raw mode delay"

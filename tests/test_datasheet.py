@@ -189,8 +189,11 @@ def test_measured_row_without_values(tmp_path, spec, capsys):
 
 def test_row_short_of_a_corner(tmp_path, spec, capsys):
     drop_lines(spec / "values.csv", "buf_x1_toggle,slow_1p08V_125C")
-    assert generate(tmp_path, spec) == 2
-    assert "row buf_x1_toggle: values.csv holds no value at slow_1p08V_125C" in capsys.readouterr().err
+    assert generate(tmp_path, spec) == 0
+    assert "warning: row buf_x1_toggle holds no value at slow_1p08V_125C" in capsys.readouterr().out
+    text = (tmp_path / "doc" / "datasheet.md").read_text()
+    toggle = next(line for line in text.splitlines() if "| buf_x1_toggle |" in line and "toggle rate" in line)
+    assert toggle.split(" | ")[4] == "not measured"
 
 
 

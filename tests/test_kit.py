@@ -45,8 +45,8 @@ def delay_values(**changes):
             values[f"{key}{rate}"] = f"{-power * rate * 1e-6 / VDD:.6e}"
     for key in list(TAILS) + list(KIT_POWER_UW):
         for rate in kit.POWER_RATES:
-            start, end = kit.WINDOWS["latch" if key in kit.LATCHES else "bit"][rate]
-            values[f"t{key[1:]}{rate}"] = f"{end - 0.25e-9 / rate:.6e}"
+            start, end = kit.RUNS[rate]
+            values[f"t{key[1:]}{rate}"] = f"{start + 7.5e-9 / rate:.6e}"
     values.update(changes)
     return values
 
@@ -166,7 +166,7 @@ def test_crossover_of_an_offset_line():
 
 @pytest.mark.parametrize("late, counted", [(-1e-13, True), (1e-13, False)])
 def test_kit_power_needs_every_bit_toggled(late, counted, capsys):
-    _, end = kit.WINDOWS["latch"][4]
+    _, end = kit.RUNS[4]
     found = figures(kit.delay_figures(delay_values(tkl4=f"{end + late:.9e}"), VDD))
     assert ("sg13g2_dlhq_1_uw_4g" in found) is counted
     if counted:
@@ -202,11 +202,14 @@ def test_deck_windows_match_the_script():
         for rate in kit.POWER_RATES:
             start, end = kit.WINDOWS[kind][rate]
             average = re.search(rf"^meas tran i{key}{rate} avg \S+ from=(\S+)n to=(\S+)n$", text, re.M)
-            toggle = re.search(rf"^meas tran t{key}{rate} when \S+=0 td=(\S+)n cross=6$", text, re.M)
+            toggle = re.search(rf"^meas tran t{key}{rate} when \S+=0 td=(\S+)n cross=(\d+)$", text, re.M)
             assert average and toggle, (key, rate)
             assert float(average.group(1)) * 1e-9 == pytest.approx(start)
             assert float(average.group(2)) * 1e-9 == pytest.approx(end)
-            assert float(toggle.group(1)) * 1e-9 == pytest.approx(start)
+            assert float(toggle.group(1)) * 1e-9 == pytest.approx(kit.RUNS[rate][0])
+            assert int(toggle.group(2)) == kit.CROSSINGS[kind]
+            # Three whole cycles lie inside the run
+            assert kit.RUNS[rate][0] < start < end < kit.RUNS[rate][1]
 
 
 def test_unsupplied_kit_cell_fails():

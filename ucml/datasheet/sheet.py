@@ -46,6 +46,8 @@ class Sheet:
         row = self.rows[name]
         if not row.measured:
             return NOT_MEASURED
+        if row.at(place) is None:
+            return NOT_MEASURED
         if pick == "range":
             least, greatest = figure(row.least(place)), figure(row.greatest(place))
             text = least if least == greatest else f"{least} to {greatest}"
@@ -148,7 +150,9 @@ class Sheet:
         row = self.rows[name]
         if not row.measured:
             return NOT_MEASURED
-        places = [where(corner, cload=load) for load in self.loads(name)]
+        places = [place for place in (where(corner, cload=load) for load in self.loads(name)) if row.at(place)]
+        if not places:
+            return NOT_MEASURED
         worst = max(places, key=row.greatest)
         return self.value(name, worst, "greatest")
 

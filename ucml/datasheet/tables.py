@@ -27,17 +27,20 @@ class Row:
     def measured(self):
         return bool(self.values)
 
-    # Return every value at one corner and condition; an unknown one is a datasheet that does not fit the row
+    # Return every value at one corner and condition, or None where the run gave none; an unknown one is a
+    # datasheet that does not fit the row
     def at(self, where):
         if where not in self.wheres:
             raise DatasheetError(f"row {self.name} is not run at {where} (it runs at {', '.join(self.wheres)})")
-        return self.values[where]
+        return self.values.get(where)
 
     def least(self, where):
-        return min(self.at(where))
+        found = self.at(where)
+        return None if found is None else min(found)
 
     def greatest(self, where):
-        return max(self.at(where))
+        found = self.at(where)
+        return None if found is None else max(found)
 
 
 def where(corner, **conditions):
@@ -140,6 +143,7 @@ def load(config, folder, names, corner_names):
             if netlist == "schematic":
                 row.schematic.add(place)
         if missing := [place for place in row.wheres if place not in row.values]:
-            raise DatasheetError(f"row {name}: values.csv holds no value at {', '.join(missing)}")
+            print(f"warning: row {name} holds no value at {', '.join(missing)}, so the datasheet writes it as "
+                  f"{NOT_MEASURED} there")
         rows[name] = row
     return rows
