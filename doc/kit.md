@@ -49,4 +49,4 @@ The toggle rates of ucml_buf_x1 and ucml_latch come from the same runs. Each is 
 
 ## Cost
 
-The bench makes nine runs in a full `signoff run`, two delay runs and one rate run at each corner. A delay run simulates 40 ns, and a rate run makes eleven transients of 42 bits. In a run of `signoff sim signoff/ucml.toml kit` at 9aadb1e, the whole bench took 140 s on 8 cores and 7.5 CPU-minutes, against the 8 core-minutes that the CI budget gives it.
+The bench makes nine runs in a full `signoff run`, two delay runs and one rate run at each corner. A delay run simulates 40 ns, and a rate run makes eleven transients of 42 bits. In a run of `signoff sim signoff/ucml.toml kit` at 593a2c6, with nothing else running, the whole bench took 141 s on 8 cores and 7.8 CPU-minutes, with signoff's own set-up, against the 8 core-minutes that the CI budget gives it.
