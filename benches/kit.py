@@ -37,8 +37,9 @@ RATIOS = {
 }
 LONGEST_DELAY = 2e-9
 
-# Supply currents: the ucml cells' tails at 4 Gb/s, the kit cells' supplies at each rate
+# Supply currents: the ucml cells' static tails, the kit cells' supplies at each rate
 POWER_RATES = (1, 2, 4)
+TAIL_DRIFT = 0.05
 
 # Power windows of the deck, three whole cycles from the middle of the second bit, later for the latches
 WINDOWS = {
@@ -152,11 +153,17 @@ def delay_figures(values, vdd):
         lines.append(f"{name} = {worst[ucml] / worst[kit]:.5f}")
 
     for short, (ucml, ucml_key, kit, kit_key, unit) in PAIRS.items():
-        tail = number(values, f"{ucml_key}4")
+        tail = number(values, f"{ucml_key}0")
         if tail <= 0:
             raise BenchError(f"{ucml} draws {tail:g} A from its VSS source, so its tail is off")
         ucml_power = tail * vdd * 1e6
         lines.append(f"{ucml}_uw = {ucml_power:.3f}")
+        # A ucml cell that toggles must draw its static tail, or the comparison would not hold at any rate
+        for rate in POWER_RATES:
+            running = number(values, f"{ucml_key}{rate}")
+            if abs(running - tail) > TAIL_DRIFT * tail:
+                raise BenchError(f"{ucml} draws {running * 1e6:.1f} uA at {rate} {UNITS[unit]} against its static "
+                                 f"{tail * 1e6:.1f} uA, more than {TAIL_DRIFT:.0%} apart")
         if not toggled(values, ucml_key, POWER_RATES[-1]):
             raise BenchError(f"{ucml} did not toggle every bit at {POWER_RATES[-1]} {UNITS[unit]}")
         rates, powers = [], []

@@ -177,6 +177,14 @@ op
 let mode = v(MODE)
 if mode > 0.5
 
+* Static tail of each ucml cell at the operating point
+let iub0 = i(vsub)
+let iul0 = i(vsul)
+let ium0 = i(vsum)
+set iub0 = "$&iub0"
+set iul0 = "$&iul0"
+set ium0 = "$&ium0"
+
 * Each ucml output is timed where it crosses the middle of its own swing, the common level of the pair at rest
 let ubrest = (v(UBY) + v(UBY_N)) / 2
 set ubmid = "$&ubrest"
@@ -268,6 +276,9 @@ meas tran tkm4 when v(KMH)=0 td=36n cross=8
 
 * Raw values for benches/kit.py, which prints the figures
 echo "kit_raw mode delay"
+echo "kit_raw iub0 $iub0"
+echo "kit_raw iul0 $iul0"
+echo "kit_raw ium0 $ium0"
 echo "kit_raw ub_r $&ub_r"
 echo "kit_raw ub_rn $&ub_rn"
 echo "kit_raw ub_f $&ub_f"

@@ -38,7 +38,7 @@ def delay_values(**changes):
     for name, picoseconds in DELAYS.items():
         values[name] = f"{picoseconds * 1e-12:.6e}"
     for key, tail in TAILS.items():
-        for rate in kit.POWER_RATES:
+        for rate in (0,) + kit.POWER_RATES:
             values[f"{key}{rate}"] = f"{tail:.6e}"
     for key, power in KIT_POWER_UW.items():
         for rate in kit.POWER_RATES:
@@ -218,8 +218,18 @@ def test_unsupplied_kit_cell_fails():
 
 
 def test_ucml_cell_without_tail_fails():
-    with pytest.raises(BenchError, match="ucml_latch draws"):
-        kit.delay_figures(delay_values(iul4="-1e-9"), VDD)
+    with pytest.raises(BenchError, match="ucml_latch draws -1e-09 A"):
+        kit.delay_figures(delay_values(iul0="-1e-9"), VDD)
+
+
+@pytest.mark.parametrize("scale, passed", [(1.049, True), (1.051, False), (0.951, True), (0.949, False)])
+def test_ucml_tail_while_toggling_near_its_static_value(scale, passed):
+    values = delay_values(ium2=f"{316e-6 * scale:.6e}")
+    if passed:
+        kit.delay_figures(values, VDD)
+    else:
+        with pytest.raises(BenchError, match="ucml_mux2 draws .* at 2 Gb/s against its static 316.0 uA"):
+            kit.delay_figures(values, VDD)
 
 
 # Serial rate from the least bit's margin
@@ -424,7 +434,7 @@ def test_deck_matches_the_script():
     needed = {edge for edges in kit.EDGES.values() for edge in edges}
     for _, ucml_key, _, kit_key, _ in kit.PAIRS.values():
         needed |= {f"{key}{rate}" for key in (ucml_key, kit_key) for rate in kit.POWER_RATES}
-    needed |= {"ucml_mux2_high", "ucml_mux2_low", "kit_mux2_high", "kit_mux2_low"}
+    needed |= {"ucml_mux2_high", "ucml_mux2_low", "kit_mux2_high", "kit_mux2_low", "iub0", "iul0", "ium0"}
     assert needed <= printed, sorted(needed - printed)
     assert ".include benches/stream.inc" in text
 

@@ -47,7 +47,7 @@ Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one
 | delay A to Y | ps | Liberty | 45.2 | 50.7 | 42.5 |
 | input capacitance A | fF | Liberty | 23.8 | 23.9 | 22.2 |
 | toggle rate | Gb/s | buf_x1_toggle | 12.0 | 10.0 | 12.0 |
-| supply power | uW | kit_ucml_buf_x1_power | 375 | 334 | 335 |
+| supply power | uW | kit_ucml_buf_x1_power | 376 | 334 | 336 |
 
 ### ucml_latch
 
@@ -65,7 +65,7 @@ Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one
 | input capacitance D | fF | Liberty | 28.3 | 28.1 | 26.6 |
 | input capacitance CLK | fF | Liberty | 25.9 | 24.8 | 25.0 |
 | toggle rate | Gb/s | latch_toggle | 3.00 | 3.00 | 3.00 |
-| supply power | uW | kit_ucml_latch_power | 367 | 325 | 327 |
+| supply power | uW | kit_ucml_latch_power | 369 | 326 | 327 |
 
 ### ucml_mux2
 
@@ -81,7 +81,7 @@ Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one
 | input capacitance A1 | fF | Liberty | 56.9 | 56.7 | 53.2 |
 | input capacitance S | fF | Liberty | 48.3 | 47.0 | 46.7 |
 | toggle rate | Gb/s | mux2_rate | 5.00 | 4.00 | 5.00 |
-| supply power | uW | kit_ucml_mux2_power | 379 | 339 | 339 |
+| supply power | uW | kit_ucml_mux2_power | 378 | 337 | 338 |
 
 ## Bias cell
 
@@ -144,34 +144,34 @@ A ucml cell draws its tail current at any rate, while the supply power of a kit 
 
 | corner | load (fF) | ucml_buf_x1 (uW) | sg13g2_buf_1 at 1 Gb/s (uW) | sg13g2_buf_1 at 2 Gb/s (uW) | sg13g2_buf_1 at 4 Gb/s (uW) | cross-over (Gb/s) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 5 | 375 | 9.38 | 18.8 | 37.8 | 39.5 |
-| typ_1p20V_25C | 20 | 375 | 20.4 | 40.7 | 81.2 | 18.5 |
-| slow_1p08V_125C | 5 | 334 | 7.69 | 15.4 | 30.8 | 43.2 |
+| typ_1p20V_25C | 5 | 376 | 9.38 | 18.8 | 37.8 | 39.7 |
+| typ_1p20V_25C | 20 | 376 | 20.4 | 40.7 | 81.2 | 18.5 |
+| slow_1p08V_125C | 5 | 334 | 7.69 | 15.4 | 30.8 | 43.3 |
 | slow_1p08V_125C | 20 | 334 | 16.6 | 33.1 | 59.7 | 23.2 |
-| slowlowres_1p08V_125C | 5 | 334 | 7.69 | 15.4 | 30.8 | 43.3 |
-| slowlowres_1p08V_125C | 20 | 335 | 16.6 | 33.1 | 59.7 | 23.3 |
+| slowlowres_1p08V_125C | 5 | 336 | 7.69 | 15.4 | 30.8 | 43.5 |
+| slowlowres_1p08V_125C | 20 | 336 | 16.6 | 33.1 | 59.7 | 23.3 |
 
 #### ucml_latch beside sg13g2_dlhq_1
 
 | corner | load (fF) | ucml_latch (uW) | sg13g2_dlhq_1 at 1 GHz (uW) | sg13g2_dlhq_1 at 2 GHz (uW) | sg13g2_dlhq_1 at 4 GHz (uW) | cross-over (GHz) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 5 | 367 | 41.6 | 82.9 | 163 | 9.01 |
-| typ_1p20V_25C | 20 | 367 | 52.6 | 105 | 206 | 7.13 |
-| slow_1p08V_125C | 5 | 325 | 33.7 | 66.9 | 117 | 11.6 |
-| slow_1p08V_125C | 20 | 324 | 42.6 | 84.6 | 137 | 10.0 |
-| slowlowres_1p08V_125C | 5 | 327 | 33.7 | 66.9 | 117 | 11.6 |
-| slowlowres_1p08V_125C | 20 | 326 | 42.6 | 84.6 | 137 | 10.1 |
+| typ_1p20V_25C | 5 | 369 | 41.6 | 82.9 | 163 | 9.05 |
+| typ_1p20V_25C | 20 | 369 | 52.6 | 105 | 206 | 7.17 |
+| slow_1p08V_125C | 5 | 326 | 33.7 | 66.9 | 117 | 11.6 |
+| slow_1p08V_125C | 20 | 326 | 42.6 | 84.6 | 137 | 10.1 |
+| slowlowres_1p08V_125C | 5 | 327 | 33.7 | 66.9 | 117 | 11.7 |
+| slowlowres_1p08V_125C | 20 | 327 | 42.6 | 84.6 | 137 | 10.1 |
 
 #### ucml_mux2 beside sg13g2_mux2_1
 
 | corner | load (fF) | ucml_mux2 (uW) | sg13g2_mux2_1 at 1 Gb/s (uW) | sg13g2_mux2_1 at 2 Gb/s (uW) | sg13g2_mux2_1 at 4 Gb/s (uW) | cross-over (Gb/s) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 5 | 379 | 17.2 | 34.3 | 67.5 | 22.6 |
-| typ_1p20V_25C | 20 | 379 | 28.2 | 56.4 | 110 | 14.0 |
-| slow_1p08V_125C | 5 | 339 | 14.0 | 27.9 | 53.2 | 25.9 |
-| slow_1p08V_125C | 20 | 339 | 22.9 | 45.6 | 70.4 | 21.4 |
-| slowlowres_1p08V_125C | 5 | 339 | 14.0 | 27.9 | 53.2 | 26.0 |
-| slowlowres_1p08V_125C | 20 | 339 | 22.9 | 45.6 | 70.4 | 21.4 |
+| typ_1p20V_25C | 5 | 378 | 17.2 | 34.3 | 67.5 | 22.6 |
+| typ_1p20V_25C | 20 | 378 | 28.2 | 56.4 | 110 | 13.9 |
+| slow_1p08V_125C | 5 | 337 | 14.0 | 27.9 | 53.2 | 25.8 |
+| slow_1p08V_125C | 20 | 337 | 22.9 | 45.6 | 70.4 | 21.3 |
+| slowlowres_1p08V_125C | 5 | 338 | 14.0 | 27.9 | 53.2 | 25.9 |
+| slowlowres_1p08V_125C | 20 | 338 | 22.9 | 45.6 | 70.4 | 21.3 |
 
 ### Serial rate of the muxes
 
@@ -192,19 +192,19 @@ Every figure above that is not from the Liberty comes from one row of `signoff/u
 | buf_x1_swing | mV | single-ended output swing of ucml_buf_x1, least over its states |
 | buf_x1_tail_current | uA | tail current of each stage of ucml_buf_x1 |
 | buf_x1_toggle | Gb/s | highest listed rate at which ucml_buf_x1, driven by and loaded with ucml_buf_x1, keeps half the legal window at every bit centre |
-| kit_ucml_buf_x1_power | uW | supply power of ucml_buf_x1 with every output bit toggling at 4 Gb/s |
+| kit_ucml_buf_x1_power | uW | static supply power of ucml_buf_x1, its own tail at the operating point |
 | buf_x1_swing_ratio |  | swing of ucml_buf_x1 over Itail x RL of the same corner, least over its states |
 | buf_x1_delay | ps | ucml_buf_x1 delay, driven by ucml_buf_x1, fan-out of one ucml_buf_x1, worst edge |
 | latch_swing | mV | single-ended output swing of ucml_latch, least over its states |
 | latch_tail_current | uA | tail current of each stage of ucml_latch |
 | latch_toggle | Gb/s | highest listed rate at which ucml_latch, clocked once a bit and driven by and loaded with ucml_buf_x1, keeps half the legal window at every bit centre |
-| kit_ucml_latch_power | uW | supply power of ucml_latch with every output bit toggling at 4 GHz |
+| kit_ucml_latch_power | uW | static supply power of ucml_latch, its own tail at the operating point |
 | latch_swing_ratio |  | swing of ucml_latch over Itail x RL of the same corner, least over its states |
 | latch_held | mV | ucml_latch holding with D opposite, inputs at the weakest legal levels |
 | mux2_swing | mV | single-ended output swing of ucml_mux2, least over its states |
 | mux2_tail_current | uA | tail current of each stage of ucml_mux2 |
 | mux2_rate | Gb/s | ucml_mux2 data rate with a half-rate clock on S selecting on both edges |
-| kit_ucml_mux2_power | uW | supply power of ucml_mux2 with every output bit toggling at 4 Gb/s |
+| kit_ucml_mux2_power | uW | static supply power of ucml_mux2, its own tail at the operating point |
 | mux2_swing_ratio |  | swing of ucml_mux2 over Itail x RL of the same corner, least over its states |
 | kit_ucml_buf_x1_delay | ps | ucml_buf_x1 A to Y, worst edge, 30 ps ramps, cload on each output |
 | kit_sg13g2_buf_1_delay | ps | sg13g2_buf_1 A to X, worst edge, 30 ps ramps, cload on the output |

@@ -25,9 +25,9 @@ The figure of each cell is its slowest single pin over all its edges and states.
 
 ## Power
 
-After the delay edges, each cell runs eight bits at 1, 2 and 4 Gb/s, with every output bit toggling. The buffer's input toggles every bit, the mux's S toggles every bit with A0 = 1 and A1 = 0, and the latch is clocked once a bit (1, 2 and 4 GHz) with D toggling in the middle of every hold. The supply current is averaged over three whole cycles, from the middle of the second bit. Before the next run starts, the output must have crossed once for every toggling bit, eight times, or seven for the latch, whose first D change waits for the second clock. Otherwise its cell did not toggle every bit. A kit cell's power at such a rate is left out with a note, and the cross-over takes the other rates, while a ucml cell that misses a bit at 4 Gb/s stops the run. A ucml cell's power is the current of its own VSS source times VDD, which is its tail and leaves out the shared ucml_bias. A kit cell's power is the current of its own VDD source times VDD, and the power into its inputs belongs to the driving cell.
+After the delay edges, each cell runs eight bits at 1, 2 and 4 Gb/s, with every output bit toggling. The buffer's input toggles every bit, the mux's S toggles every bit with A0 = 1 and A1 = 0, and the latch is clocked once a bit (1, 2 and 4 GHz) with D toggling in the middle of every hold. The supply current is averaged over three whole cycles, from the middle of the second bit. Before the next run starts, the output must have crossed once for every toggling bit, eight times, or seven for the latch, whose first D change waits for the second clock. Otherwise its cell did not toggle every bit. A kit cell's power at such a rate is left out with a note, and the cross-over takes the other rates, while a ucml cell that misses a bit at 4 Gb/s stops the run. A ucml cell's power is the current of its own VSS source times VDD at the operating point, which is its static tail and leaves out the shared ucml_bias. While it toggles at 1, 2 and 4 Gb/s it must draw within 5% of that, or the run stops. A kit cell's power is the current of its own VDD source times VDD, and the power into its inputs belongs to the driving cell.
 
-The cross-over is the rate at which the least-squares line through the kit cell's three powers reaches the ucml cell's power at 4 Gb/s. It lies well above the rates at which the kit cells were run, so it is an extrapolation and not a measured point.
+The cross-over is the rate at which the least-squares line through the kit cell's three powers reaches the ucml cell's static power. It lies well above the rates at which the kit cells were run, so it is an extrapolation and not a measured point.
 
 ## Serial rate and toggle rate
 
