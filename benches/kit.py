@@ -14,6 +14,7 @@ RAW = re.compile(r"^kit_raw (\w+)(?: (.*))?$")
 WAVEFORM = "kit_rate_{rate}.txt"
 COLUMNS = ("v(fs)", "v(half)", "v(umd)", "v(kmx)", "v(ubd)", "v(uld)")
 
+
 def both_pins(*edges):
     return tuple(name for edge in edges for name in (edge, edge + "n"))
 
@@ -41,17 +42,8 @@ LONGEST_DELAY = 2e-9
 POWER_RATES = (1, 2, 4)
 TAIL_DRIFT = 0.05
 
-# Power windows of the deck, three whole cycles from the middle of the second bit, later for the latches
-WINDOWS = {
-    "bit": {1: (21.5e-9, 27.5e-9), 2: (30.75e-9, 33.75e-9), 4: (36.375e-9, 37.875e-9)},
-    "latch": {1: (21.875e-9, 27.875e-9), 2: (30.9375e-9, 33.9375e-9), 4: (36.46875e-9, 37.96875e-9)},
-}
-LATCHES = ("iul", "ikl")
-
-# Each power run starts with the first input edge and ends where the next one starts, and its last output crossing
-# is the eighth, or the seventh for a latch
+# Each power run of the deck starts with its first input edge and ends where the next run starts
 RUNS = {1: (20e-9, 30e-9), 2: (30e-9, 36e-9), 4: (36e-9, 40e-9)}
-CROSSINGS = {"bit": 8, "latch": 7}
 UNITS = {"gbps": "Gb/s", "ghz": "GHz"}
 PAIRS = {
     "buf_x1": ("ucml_buf_x1", "iub", "sg13g2_buf_1", "ikb", "gbps"),
@@ -195,7 +187,8 @@ def static_level(values, cell):
 
 
 def crossing_rate(outcomes, cell):
-    # Rate at which the least bit's margin over its window reaches zero, between the last passing listed rate and the first failing one, on a log scale
+    # Rate at which the least bit's margin over its window reaches zero, between the last passing listed rate and
+    # the first failing one, on a log scale
     rates = sorted(outcomes)
     passed = [rate for rate in rates if outcomes[rate][0] >= 0]
     failed = [rate for rate in rates if outcomes[rate][0] < 0]

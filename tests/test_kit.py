@@ -32,6 +32,12 @@ DELAYS = {
 TAILS = {"iub": 312e-6, "iul": 306e-6, "ium": 316e-6}
 KIT_POWER_UW = {"ikb": 9.4, "ikl": 41.5, "ikm": 17.2}
 
+# The deck averages three whole cycles from the middle of the second bit, or from the middle of the latch's second
+# hold, and counts eight output crossings in a run, or seven for a latch, whose first D change waits for the second
+# clock
+FIRST_SAMPLE = {"bit": 1.5, "latch": 1.875}
+CROSSINGS = {"bit": 8, "latch": 7}
+
 
 def delay_values(**changes):
     values = {"mode": "delay"}
@@ -200,14 +206,15 @@ def test_deck_windows_match_the_script():
     keys = {"ub": "bit", "um": "bit", "kb": "bit", "km": "bit", "ul": "latch", "kl": "latch"}
     for key, kind in keys.items():
         for rate in kit.POWER_RATES:
-            start, end = kit.WINDOWS[kind][rate]
+            start = kit.RUNS[rate][0] + FIRST_SAMPLE[kind] * 1e-9 / rate
+            end = start + 6e-9 / rate
             average = re.search(rf"^meas tran i{key}{rate} avg \S+ from=(\S+)n to=(\S+)n$", text, re.M)
             toggle = re.search(rf"^meas tran t{key}{rate} when \S+=0 td=(\S+)n cross=(\d+)$", text, re.M)
             assert average and toggle, (key, rate)
             assert float(average.group(1)) * 1e-9 == pytest.approx(start)
             assert float(average.group(2)) * 1e-9 == pytest.approx(end)
             assert float(toggle.group(1)) * 1e-9 == pytest.approx(kit.RUNS[rate][0])
-            assert int(toggle.group(2)) == kit.CROSSINGS[kind]
+            assert int(toggle.group(2)) == CROSSINGS[kind]
             # Three whole cycles lie inside the run
             assert kit.RUNS[rate][0] < start < end < kit.RUNS[rate][1]
 
