@@ -9,6 +9,25 @@ class BenchError(Exception):
     pass
 
 
+# Read a finite number, naming what it is where it is not one
+def finite(text, what):
+    try:
+        value = float(text)
+    except ValueError:
+        raise BenchError(f"{what} is {text!r}, not a number") from None
+    if not math.isfinite(value):
+        raise BenchError(f"{what} is {text!r}, not a finite number")
+    return value
+
+
+# Read a number that signoff passes to the post script in its environment
+def setting(environment, name, unknown):
+    text = environment.get(name)
+    if text is None or not text.strip():
+        raise BenchError(f"{name} is not set, so {unknown}")
+    return finite(text, name)
+
+
 # Waveforms
 
 def read_wrdata(text, columns):

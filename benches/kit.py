@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from bitstream import BenchError, difference, highest_passing, judge_stream, read_wrdata
+from bitstream import BenchError, difference, finite, highest_passing, judge_stream, read_wrdata, setting
 from mux2_rate import JUDGED, LATENCIES, STREAM, corner_window, listed_rates, slot_edges
 
 RAW = re.compile(r"^kit_raw (\w+)(?: (.*))?$")
@@ -75,25 +75,13 @@ def number(values, name):
     text = values[name]
     if not text:
         raise BenchError(f"{name} has no value: its measure failed, so that cell never made the edge")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"{name} = {text!r} is not a number") from None
-    if not math.isfinite(value):
-        raise BenchError(f"{name} = {text!r} is not finite")
-    return value
+    return finite(text, name)
 
 
 def supply(environment):
-    text = environment.get("SIGNOFF_VDD")
-    if not text:
-        raise BenchError("SIGNOFF_VDD is not set")
-    try:
-        value = float(text)
-    except ValueError:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise BenchError(f"SIGNOFF_VDD is {text!r}, not a positive number")
+    value = setting(environment, "SIGNOFF_VDD", "the supply power is unknown")
+    if value <= 0:
+        raise BenchError(f"SIGNOFF_VDD is {value:g} V, not a positive number")
     return value
 
 

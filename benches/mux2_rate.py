@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from bitstream import PATTERN, BenchError, crossings, difference, highest_passing, judge_stream, read_wrdata
+from bitstream import PATTERN, BenchError, crossings, difference, highest_passing, judge_stream, read_wrdata, setting
 
 # Lead with the last byte of the pattern, so the judged bits see the history of a repeated pattern
 LEAD = PATTERN[-8:]
@@ -22,18 +22,7 @@ LEVELS = ("SIGNOFF_LEVEL_LOW", "SIGNOFF_LEVEL_HIGH")
 
 
 def corner_window(environment):
-    levels = []
-    for name in LEVELS:
-        text = environment.get(name)
-        if text is None or not text.strip():
-            raise BenchError(f"{name} is not set, so the legal levels of the corner are unknown")
-        try:
-            value = float(text)
-        except ValueError:
-            raise BenchError(f"{name} is {text!r}, not a number") from None
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is {text!r}, not a finite number")
-        levels.append(value)
+    levels = [setting(environment, name, "the legal levels of the corner are unknown") for name in LEVELS]
     low, high = levels
     if low <= high:
         raise BenchError(f"level_low {low:g} V is not above level_high {high:g} V")

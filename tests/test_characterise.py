@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ucml.characterise import CharacteriseError, arcs, bench, corners, libread, model
+from ucml.characterise import CharacteriseError, arcs, bench, corners, lef_area, libread, model
 from ucml.characterise import spice, verilog, waves
 from ucml.characterise.__main__ import COMMAND
 
@@ -687,3 +687,21 @@ def test_lookup_range_of_one_row_and_two():
     assert libread.lookup([0.0, 1.0], [0.0, 1.0], rows, 0.5, 0.5) == pytest.approx(2.5)
     with pytest.raises(CharacteriseError, match="outside the table"):
         libread.lookup([0.0, 1.0], [0.0, 1.0], rows, 0.5, 1.001)
+
+
+# Cell areas from the LEF
+
+def test_area_from_the_lef(tmp_path):
+    (tmp_path / "cell.lef").write_text("MACRO cell\n  SIZE 12.96 BY 23.1 ;\nEND cell\n")
+    assert lef_area("cell", tmp_path) == pytest.approx(12.96 * 23.1)
+
+
+def test_area_of_a_missing_lef(tmp_path):
+    with pytest.raises(CharacteriseError, match="no LEF for the cell's area"):
+        lef_area("cell", tmp_path)
+
+
+def test_area_of_a_lef_without_size(tmp_path):
+    (tmp_path / "cell.lef").write_text("MACRO cell\n  SIZE 12.96 23.1 ;\nEND cell\n")
+    with pytest.raises(CharacteriseError, match="no SIZE line"):
+        lef_area("cell", tmp_path)

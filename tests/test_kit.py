@@ -4,6 +4,7 @@ import math
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -420,6 +421,18 @@ def test_delay_run_through_the_script(tmp_path):
     assert "kb_f has no value" in done.stderr
 
 
+@pytest.mark.parametrize("text, message", [
+    ("1.2V", "SIGNOFF_VDD is '1.2V', not a number"),
+    ("nan", "SIGNOFF_VDD is 'nan', not a finite number"),
+    ("0", "SIGNOFF_VDD is 0 V, not a positive number"),
+    ("-1e-6", "SIGNOFF_VDD is -1e-06 V, not a positive number"),
+])
+def test_garbled_supply_fails(tmp_path, capsys, text, message):
+    (tmp_path / "run.log").write_text(log_text(delay_values()))
+    assert kit.main({"SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": text}) != 0
+    assert message in capsys.readouterr().err
+
+
 def test_delay_run_without_supply_fails(tmp_path, capsys):
     (tmp_path / "run.log").write_text(log_text(delay_values()))
     assert kit.main({"SIGNOFF_DIR": str(tmp_path)}) != 0
@@ -447,7 +460,6 @@ def test_deck_matches_the_script():
 
 
 def test_only_the_toggle_measures_may_fail():
-    import tomllib
     config = tomllib.loads((ROOT / "signoff" / "ucml.toml").read_text())
     bench = next(bench for bench in config["bench"] if bench["name"] == "kit")
     toggles = set(re.findall(r"^meas tran (t\w+) when", DECK.read_text(), re.M))

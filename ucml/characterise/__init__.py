@@ -1,4 +1,5 @@
 # Characterisation of the ucml cells
+import re
 import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -9,6 +10,17 @@ SUPPLIES = ("VBN", "VDD", "VSS")
 
 class CharacteriseError(Exception):
     """A cell, corner, netlist or run that the characteriser cannot use; nothing is written."""
+
+
+# Area of a cell from the SIZE of its LEF, in um2
+def lef_area(name, lef_folder):
+    path = Path(lef_folder) / f"{name}.lef"
+    if not path.is_file():
+        raise CharacteriseError(f"{path}: no LEF for the cell's area")
+    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
+    if not found:
+        raise CharacteriseError(f"{path}: no SIZE line")
+    return float(found.group(1)) * float(found.group(2))
 
 
 @dataclass

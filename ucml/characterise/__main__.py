@@ -1,12 +1,11 @@
 # Characterise the logic cells into one Liberty file a corner
 import argparse
 import os
-import re
 import sys
 import time
 from pathlib import Path
 
-from . import CONFIG, CharacteriseError, choose, read_config
+from . import CONFIG, CharacteriseError, choose, lef_area, read_config
 from .arcs import KINDS
 from .bench import EXTRACTED, netlists
 from .liberty import write
@@ -14,16 +13,6 @@ from .model import build
 from .pool import run_tasks
 
 COMMAND = "make lib (python -m ucml.characterise)"
-
-
-def area(name, lef_folder):
-    path = Path(lef_folder) / f"{name}.lef"
-    if not path.is_file():
-        raise CharacteriseError(f"{path}: no LEF for the cell's area")
-    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not found:
-        raise CharacteriseError(f"{path}: no SIZE line")
-    return float(found.group(1)) * float(found.group(2))
 
 
 def main(argv=None):
@@ -46,7 +35,7 @@ def main(argv=None):
 
 def characterise(args):
     locked, cells, chosen_corners, chosen_cells = choose(read_config(args.config), args.corner, args.cell, KINDS)
-    areas = {name: area(name, args.lef) for name in chosen_cells}
+    areas = {name: lef_area(name, args.lef) for name in chosen_cells}
     for name in chosen_cells:
         netlists(cells[name], args.extracted)
 

@@ -4,11 +4,11 @@ import os
 import sys
 from pathlib import Path
 
-from ..characterise import CONFIG, CharacteriseError, corners, logic_cells, read_config
+from ..characterise import CONFIG, CharacteriseError, corners, lef_area, logic_cells, read_config
 from ..characterise.verilog import fanout_point
 from . import DatasheetError, tables
 from .layout import CELLS, PLOT, PLOT_LOADS, PLOT_SLEW, row_names
-from .liberty import area, kit_path, lef_area, library
+from .liberty import area, kit_path, library
 from .plot import curve, svg
 from .sheet import Sheet
 
@@ -60,7 +60,7 @@ def make(args):
         raise DatasheetError("no typical corner among the locked corners")
     kit_file = kit_path(args.pdk, config.get("kit", ""), typical)
     kit = library(kit_file)
-    areas = {cell.name: area(libraries[typical], cell.name) if cell.name in logic else lef_area(args.lef, cell.name)
+    areas = {cell.name: area(libraries[typical], cell.name) if cell.name in logic else lef_area(cell.name, args.lef)
              for cell in CELLS}
     kit_areas = {cell.kit: area(kit, cell.kit) for cell in CELLS if cell.kit}
     points = {corner.name: fanout_point(libraries[corner.name]) for corner in locked}

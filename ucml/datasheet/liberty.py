@@ -1,5 +1,4 @@
 # Liberty and LEF figures of the datasheet
-import re
 from pathlib import Path
 
 from ..characterise import CharacteriseError
@@ -30,16 +29,6 @@ def area(library, name):
         return float(cell(library, name).attributes["area"])
     except (KeyError, ValueError):
         raise DatasheetError(f"{library.args[0]}: cell {name} has no area") from None
-
-
-def lef_area(folder, name):
-    path = Path(folder) / f"{name}.lef"
-    if not path.is_file():
-        raise DatasheetError(f"{path}: no LEF for the cell's area")
-    found = re.search(r"^\s*SIZE\s+([\d.]+)\s+BY\s+([\d.]+)\s*;", path.read_text(), re.M)
-    if not found:
-        raise DatasheetError(f"{path}: no SIZE line")
-    return float(found.group(1)) * float(found.group(2))
 
 
 def kit_path(pdk_root, kit, corner):
