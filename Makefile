@@ -36,6 +36,14 @@ datasheet: $(VENV)/installed
 datasheet-check: $(VENV)/installed
 	$(PYTHON) -m ucml.datasheet.compare doc/datasheet.md build/doc/datasheet.md doc/delay_load.svg build/doc/delay_load.svg
 
+# Critical charge of every struck net by bisection, n+ spacing and the layout variants, into doc/upset.md
+upset-study: cells
+	$(PYTHON) -m ucml.upset study
+
+# The upset study's own tests, which the charge_extractor fault must fail
+upset-test: $(VENV)/installed
+	$(PYTHON) -m pytest -q tests/test_upset.py
+
 test: $(VENV)/installed
 	$(PYTHON) -m pytest -q tests
 
@@ -49,4 +57,4 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-.PHONY: all gds cells lib views datasheet datasheet-check test check
+.PHONY: all gds cells lib views datasheet datasheet-check upset-study upset-test test check

@@ -226,7 +226,7 @@ def test_charge_against_the_stated_charge(result, passed):
 
 
 def test_pass_at_a_smaller_charge_cannot_judge():
-    with pytest.raises(BenchError):
+    with pytest.raises(run.UpsetError):
         run.charge_passes(("pass", 20.0), 30.0)
 
 

@@ -197,6 +197,11 @@ def rppd_ends(rules):
 # Closed ptap1 ring: Activ, pSD, contacts and Metal1 all round
 def ring(canvas, x0, y0, x1, y1):
     rules = canvas.rules
+
+    # Keep the ring's room when it is left out, so that nothing else moves
+    if not rules.hardening["ring"]:
+        return db.Box(x0, y0, x1, y1)
+
     width = rules.ring_width
     enclosure = rules.nm("pSD_c1")
     outer = db.Region(db.Box(x0, y0, x1, y1))

@@ -20,6 +20,12 @@ sys.path.insert(0, str(HERE.parent))
 import bitstream
 from bitstream import PATTERN, BenchError, crossings, difference, highest_passing, read_wrdata, value_at
 
+sys.path.insert(0, str(HERE.parent.parent))
+from ucml.upset import (BISECT_HIGH_FC, BISECT_LOW_FC, BISECT_STEPS, SCHEMATIC_AFTER as STRIKE_AFTER,
+                        STRIKE_FALL, STRIKE_RISE, UpsetError, bisect_charge, charge_order, charge_passes,
+                        check_delivered, format_charge, least_charge, stated_swing, static_upset, storage_upset,
+                        strike_charge, strike_once)
+
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = "ihp-sg13g2"
 
@@ -53,12 +59,6 @@ LIMITS = {
 }
 WINDOW_V = 0.160
 
-STRIKE_RISE = 30e-12
-STRIKE_FALL = 150e-12
-STRIKE_AFTER = 3e-9
-BISECT_LOW_FC = 1.0
-BISECT_HIGH_FC = 1000.0
-BISECT_STEPS = 8
 
 TOGGLE_GHZ = (2, 3, 4, 5, 6, 7, 8)
 TOGGLE_PERIODS = 26
@@ -125,17 +125,12 @@ def integral(times, values, start, stop):
     return total
 
 
-def strike_charge(charge, duration):
-    # Charge of the double exponential delivered within duration
-    rise, fall = STRIKE_RISE, STRIKE_FALL
-    return charge * (fall * (1 - math.exp(-duration / fall)) - rise * (1 - math.exp(-duration / rise))) / (fall - rise)
-
-
 def check_strike(table, charge, start, stop):
     delivered = integral(table["time"], table["i(vstrike)"], start, stop)
-    expected = strike_charge(charge, stop - start)
-    if abs(delivered - expected) > 0.02 * charge + 1e-18:
-        raise BenchError(f"strike delivered {delivered * 1e15:.3f} fC, expected {expected * 1e15:.3f} fC")
+    try:
+        check_delivered(delivered, charge, stop - start)
+    except UpsetError as error:
+        raise BenchError(str(error)) from None
 
 
 # Judging
@@ -144,16 +139,10 @@ def worst_delay(*delays):
     return max(delays)
 
 
-def stated_swing(itail, rl):
-    return itail * rl
 
 
-def storage_upset(diff_after, sign, swing):
-    return sign * diff_after < swing / 2
 
 
-def static_upset(least_signed_diff, swing):
-    return least_signed_diff < swing / 2
 
 
 def levels(states, vdd):
@@ -173,49 +162,12 @@ def judge_stream(times, diff, edges, unit, judged, expected, latencies):
     return bitstream.judge_stream(times, diff, edges, unit, judged, expected, latencies, WINDOW_V)
 
 
-def bisect_charge(upset, low=BISECT_LOW_FC, high=BISECT_HIGH_FC, steps=BISECT_STEPS):
-    # Returns ("above", high), ("below", charge) or ("at", least charge that upsets)
-    if not upset(high):
-        return ("above", high)
-    below = True
-    for _ in range(steps):
-        middle = math.sqrt(low * high)
-        if upset(middle):
-            high = middle
-        else:
-            low = middle
-            below = False
-    return ("below", high) if below else ("at", high)
 
 
-def strike_once(upset, charge):
-    return ("fail" if upset(charge) else "pass", charge)
 
 
-def format_charge(result):
-    kind, value = result
-    if kind == "above":
-        return f"> {value:.0f} fC"
-    if kind == "below":
-        return f"< {value:.2f} fC"
-    if kind == "at":
-        return f"{value:.1f} fC"
-    return f"{kind} at {value:g} fC"
 
 
-def charge_passes(result, stated):
-    kind, value = result
-    if kind == "above":
-        return True
-    if kind == "below":
-        return False
-    if kind == "at":
-        return value > stated
-    if kind == "pass" and value >= stated:
-        return True
-    if kind == "fail" and value <= stated:
-        return False
-    raise BenchError(f"a strike that was a {kind} at {value:g} fC cannot judge {stated:g} fC")
 
 
 # ngspice runs
@@ -637,14 +589,10 @@ def corner_figures(results, bench, corner, charge):
         figures["struck_pass_pct"] = 100.0 * len(passed) / len(strikes)
         storage = [result for label, result in strikes.items() if label[0] in STORAGE_NETS.get(bench, ())]
         if storage:
-            figures["storage_least"] = min(storage, key=charge_order)
+            figures["storage_least"] = least_charge(storage)
     return figures
 
 
-def charge_order(result):
-    # Order by charge, and at equal charge put the stronger evidence of an upset first
-    kind, value = result
-    return (value, {"below": 0, "fail": 1, "at": 2, "pass": 3, "above": 4}[kind])
 
 
 def within(limit):
