@@ -1,7 +1,8 @@
 Design review
 =============
 
-The design reviews of the ucml plan raised 27 findings, R1 to R27. Each one
+The design reviews of the ucml plan raised the findings R1 to R27, and later
+reviews R28 to R39, of which R33 and R35 are kept here so far. Each one
 names a case in which the first plan fails, and the architecture now carries
 the fix for every one of them. The table gives, for each finding, the failing
 case, its severity, the fix, the test or run that covers it and where that
@@ -84,7 +85,10 @@ against the end of a CI log.
        n+ junction are struck. The row is the 80% fraction, and nets below it
        are listed by name without blocking alone.
      - The CI pass or fail at 30 fC, and ``make upset-study``.
-     - open: the upset study.
+     - covered: the ``upset`` bench strikes only nets with an n+ source or
+       drain junction, found from the extracted netlist's devices, with inputs
+       driven through ucml_buf_x1. ``make upset-study`` lists the nets below
+       30 fC by name in ``doc/upset.md``.
    * - R6
      - A strike on the bias path nearly erased a held latch's differential for
        about 4 ns without changing its sign, so a sign test 1 ns later saw no
@@ -95,7 +99,10 @@ against the end of a CI log.
        are upset below half swing or on a sign change.
      - A study test with a strike on the bias path, and the slice bench, which
        strikes ``IREF`` once.
-     - open: the upset study and the slice bench of the 4:1 serializer slice.
+     - partly covered: the upset study judges storage 3 ns after the strike
+       against half the stated swing, and strikes ``IREF`` and the replica
+       node of ucml_bias with the upset of a ucml_buf_x1 that it biases
+       judged over 10 ns. Open: the slice bench of the 4:1 serializer slice.
    * - R7
      - Bisection over every net, corner and case costs about 27 minutes of CI
        at Release 1 and 72 at Release 2, far over its share.
@@ -103,8 +110,9 @@ against the end of a CI log.
      - CI runs one pass or fail at the stated charge per case. Bisection in 8
        steps, batched per ngspice process, runs in ``make upset-study``.
      - The stage times printed by ``.ci/run``.
-     - partly covered: ``.ci/run`` prints the time of each stage now. Open:
-       the upset stage itself comes with the upset study.
+     - covered: the ``upset`` bench runs one strike a case, and the
+       bisection runs only in ``make upset-study``. ``.ci/run`` prints the
+       wall time and core-minutes of each stage.
    * - R8
      - ``make`` rewrote the committed LEF. ``rebuilt`` then compared a file
        with itself, and a stale LEF could never fail.
@@ -206,7 +214,10 @@ against the end of a CI log.
        ucml_dff above 30 fC in every state, phase, time and corner. The 80%
        row stays for all struck nets.
      - The ``upset_storage`` row and the upset study.
-     - open: the upset study. The row is locked and pending.
+     - partly covered: the ``upset`` bench counts the storage nets of
+       ucml_latch at every corner. The row is pending, because Q and Q_N
+       upset at 30 fC with ``D`` at the functional hold (R35). Open: the
+       storage nets of ucml_dff.
    * - R17
      - The 30 fC budget ignored that an upset is called at half swing. A 30 fC
        strike on ``IREF`` with no filter left the buffer 52 mV of its 410 mV
@@ -271,9 +282,12 @@ against the end of a CI log.
      - The x1 stage current rises to 300 uA with 1.5 kOhm loads, which keeps
        the 450 mV swing. The locked tail rows are 270 to 330 uA per x1 stage.
      - The CI strikes at 30 fC and the ``upset_fraction`` row.
-     - partly covered: the drawn tails have six units and carry 309 to 316 uA,
+     - covered: the drawn tails have six units and carry 309 to 316 uA,
        and every schematic output passed 30 fC (buffer 37.2 fC, mux2 46.1 fC
-       at worst). Open: the CI strikes with the upset study.
+       at worst). The ``upset`` bench strikes every drawn net at 30 fC in CI,
+       and ``upset_fraction`` is met at 80% at every corner, with Q, Q_N and
+       sd of ucml_latch the three nets upset. The buffer and mux outputs
+       hold.
    * - R22
      - The bias diode sits near 0.5 V of drain voltage while a tail at 1.08 V
        gets 0.27 to 0.35 V. A plain mirror then loses up to 8% at the slow
@@ -314,7 +328,11 @@ against the end of a CI log.
        ngspice process.
      - The ``upset`` bench's time in the CI log and the stage table of the
        closing note.
-     - open: the upset study (issue 16). The locked row is pending.
+     - covered: the ``upset`` bench batches the strikes of one cell and
+       corner, up to eight a process, and ends a combinational strike 1 ns
+       after it. It prints its runs and core-minutes in the CI log.
+       ``upset_storage`` counts storage nets at 30 fC, and the least charges
+       are written by ``make upset-study`` into ``doc/upset.md``.
    * - R25
      - As binding rows, the mux2 select-path ratio (1.04 measured) and the
        serial-rate ratio (about 0.7) against sg13g2_mux2_1 would be pending
@@ -353,6 +371,36 @@ against the end of a CI log.
        with ``doc/`` by ``make datasheet-check``, and
        ``tests/test_datasheet.py`` fails on a figure changed at the third
        significant figure in either direction.
+   * - R33
+     - The drawn latch's Liberty lets ``D`` turn 26 to 47 ps before the
+       closing edge. A storage strike with ``D`` turning 0.5 ns after the edge
+       misses the upset that OpenSTA allows.
+     - serious
+     - Every storage strike runs with ``D`` turning opposite at the cell's
+       ``hold_falling`` of that corner, read from the committed Liberty at the
+       bench's slews, and again 0.5 ns after the edge, and the least is kept.
+     - The ``upset`` bench, whose storage row stays pending for the drawn
+       latch until the sizing step.
+     - covered: ``python -m ucml.upset bench`` times ``D`` at the pins to the
+       Liberty hold within 1 ps and also 0.5 ns late, at every corner. With
+       ``D`` at the hold, a 30 fC strike 20 ps after the edge upsets Q and
+       Q_N of ucml_latch at all three corners, so ``upset_storage`` reads 2
+       and stays in ``signoff/pending``.
+   * - R35
+     - At the functional hold limit a latch keeps only about 45 mV of its
+       differential at the closing edge, so some 7 fC flips it and no size
+       meets the storage row there.
+     - serious
+     - The hardened hold: ``hold_falling`` is the earliest ``D`` change at
+       which the latch survives a 30 fC strike on either storage net 20 ps
+       after the edge, declared in ``[models] differs``, with the project's
+       hold bench and the ``latch_hold_margin`` row.
+     - The hold bench, the ``upset`` bench reading the hold from the
+       Liberty, and the hold row.
+     - partly covered: the ``upset`` bench reads the hold from the committed
+       Liberty, so it will strike at the hardened hold without a code
+       change. Open: the hardened hold, its bench and its row come with the
+       sizing step.
 
 Status
 ------
