@@ -270,6 +270,9 @@ def vectors(target):
 def deck(target, corner, runs, includes, fine=False):
     """A deck that runs each (case, charge, plan) in turn, altering its sources between runs."""
     dut = _dut(target)
+    strange = [case.net for case, _, _ in runs if case is not None and case.net not in target.struck]
+    if strange:
+        raise UpsetError(f"{target.name} has no struck net {strange[0]} ({', '.join(target.struck)})")
     lines = [f"* upset {target.name} at {corner.name}"]
     lines += [f".include {path}" for path in includes]
     lines += [f"vdd VDD 0 {corner.vdd:g}", "vss VSS 0 0", "vssd VSSD 0 0", dut.cell.fixture,
