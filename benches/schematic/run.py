@@ -2,7 +2,6 @@
 # Schematic bench driver
 
 import argparse
-import concurrent.futures
 import math
 import os
 import shutil
@@ -25,6 +24,7 @@ from ucml.upset import (BISECT_HIGH_FC, BISECT_LOW_FC, BISECT_STEPS, SCHEMATIC_A
                         STRIKE_FALL, STRIKE_RISE, UpsetError, bisect_charge, charge_order, charge_passes,
                         check_delivered, format_charge, least_charge, stated_swing, static_upset, storage_upset,
                         strike_charge, strike_once)
+from ucml.upset.strikes import run_pool
 
 PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
 PDK = "ihp-sg13g2"
@@ -530,17 +530,7 @@ def build_tasks(runner, benches, corners, strikes, bisect, charge):
 
 
 def run_tasks(tasks, jobs):
-    results = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
-        futures = {pool.submit(work): key for key, work in tasks}
-        try:
-            for future in concurrent.futures.as_completed(futures):
-                results[futures[future]] = future.result()
-        except BaseException:
-            for future in futures:
-                future.cancel()
-            raise
-    return results
+    return dict(zip([key for key, _ in tasks], run_pool([(work, ()) for _, work in tasks], jobs)))
 
 
 # Tables

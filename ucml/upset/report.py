@@ -272,11 +272,10 @@ def document(data):
             for corner in corners:
                 cells = [_cell(timed[net, corner, at, when][0], stated) for at, when in columns]
                 lines.append(f"| {net} | {corner} | " + " | ".join(cells) + " |")
-        holds = [f"{value:.1f} ps" for key, value in data["holds_ps"].items() if key.startswith(cell + " ")]
+        holds = [value for key, value in data["holds_ps"].items() if key.startswith(cell + " ")]
         if holds:
-            lines += ["", f"The hold read from the Liberty at the bench's slews ranged from "
-                          f"{min(data['holds_ps'][key] for key in data['holds_ps'] if key.startswith(cell + ' ')):.1f} "
-                          f"to {max(data['holds_ps'][key] for key in data['holds_ps'] if key.startswith(cell + ' ')):.1f} ps."]
+            lines += ["", f"The hold read from the Liberty at the bench's slews ranged from {min(holds):.1f} "
+                          f"to {max(holds):.1f} ps."]
 
     lines += _variant_sections(data, stated)
     lines += ["", f"The study took {data['seconds']:.0f} s and {data['core_minutes']:.1f} core-minutes of ngspice.", ""]

@@ -395,29 +395,29 @@ def judge(table, target, case, charge, plan):
 
     if target.kind == "storage":
         true = dut.cell.outputs[0]
-        difference = _difference(table, true, dut.cell.complement[true])
-        before = value_at(time_, difference, plan.sample)
-        if abs(before) < swing / 2:
-            raise UpsetError(f"{case.label()}: the output holds {before * 1e3:.1f} mV before the edge, "
-                             f"under half the stated {swing * 1e3:.1f} mV")
-        sign = 1 if before > 0 else -1
+        difference, sign = _settled(table, dut, true, plan.sample, swing, case)
         after = value_at(time_, difference, plan.judge)
         offset = _data_offset(table, target, case, plan)
         return Outcome(case, charge, storage_upset(after, sign, swing), sign * after - swing / 2, swing, offset)
 
     upset, margin = False, math.inf
     for true in dut.cell.outputs:
-        difference = _difference(table, true, dut.cell.complement[true])
-        before = value_at(time_, difference, plan.sample)
-        if abs(before) < swing / 2:
-            raise UpsetError(f"{case.label()}: output {true} holds {before * 1e3:.1f} mV before the strike, "
-                             f"under half the stated {swing * 1e3:.1f} mV")
-        sign = 1 if before > 0 else -1
+        difference, sign = _settled(table, dut, true, plan.sample, swing, case)
         inside = (time_ >= plan.strike) & (time_ <= plan.stop - 10e-12)
         least = float(np.min(sign * difference[inside]))
         upset = upset or static_upset(least, swing)
         margin = min(margin, least - swing / 2)
     return Outcome(case, charge, upset, margin, swing)
+
+
+# Return an output's differential and its sign before the strike, which must be a settled level
+def _settled(table, dut, true, at, swing, case):
+    difference = _difference(table, true, dut.cell.complement[true])
+    before = value_at(table["time"], difference, at)
+    if abs(before) < swing / 2:
+        raise UpsetError(f"{case.label()}: output {true} holds {before * 1e3:.1f} mV at {at * 1e12:.0f} ps, "
+                         f"under half the stated {swing * 1e3:.1f} mV")
+    return difference, 1 if before > 0 else -1
 
 
 # Data edge at the pins against the clock edge, checked against where it was aimed
@@ -517,18 +517,22 @@ class Runner:
         return self._cpu() - self.cpu_start
 
     def map(self, work):
-        """Run (function, arguments) items on the pool and return their results in order; stop at the first error."""
-        results = [None] * len(work)
-        with ThreadPoolExecutor(self.jobs) as pool:
-            futures = {pool.submit(function, *arguments): index for index, (function, arguments) in enumerate(work)}
-            try:
-                for future in as_completed(futures):
-                    results[futures[future]] = future.result()
-            except BaseException:
-                for future in futures:
-                    future.cancel()
-                raise
-        return results
+        return run_pool(work, self.jobs)
+
+
+def run_pool(work, jobs):
+    """Run (function, arguments) items on a thread pool and return their results in order; stop at the first error."""
+    results = [None] * len(work)
+    with ThreadPoolExecutor(jobs) as pool:
+        futures = {pool.submit(function, *arguments): index for index, (function, arguments) in enumerate(work)}
+        try:
+            for future in as_completed(futures):
+                results[futures[future]] = future.result()
+        except BaseException:
+            for future in futures:
+                future.cancel()
+            raise
+    return results
 
 
 def chunks(items, size=CASES_A_RUN):
