@@ -42,7 +42,7 @@ A bit or output half-cycle is judged at its centre, which lies half a bit after 
 
 A double-exponential current (30 ps rise, 150 ps fall) is drawn out of the struck net into VSS. The outputs, the tail and every common-source node are struck in both output states, and `IREF` of the bias cell is struck under the buffer. The latch is struck while it holds, 20 ps and 0.5 ns after the clock edge that starts the hold phase. It is upset when, 3 ns after the strike, its differential is not at least half the stated swing with the stored sign. The buffer and mux are upset when their differential falls below half the stated swing at any time in the 3 ns after the strike. The driver checks that each strike delivered its charge to within 2%.
 
-Bisection runs on a log scale from 1 to 1000 fC in 8 steps and reports the least charge that upset the net, to about 3%.
+Bisection runs on a log scale from 1 to 1000 fC in 8 steps and reports the least charge that upset the net, to about 3%. The strike waveform, the upset judges and the bisection are those of the upset study of the drawn cells in `ucml/upset/`, which the driver imports.
 
 ## Tests
 
