@@ -90,6 +90,7 @@ def same_diffusion(cells, ring_rules, bare_rules):
 
 def study(args):
     begin = time.time()
+    commit = revision()
     jobs = args.jobs or usable_cores()
     report = lambda text: print(text, flush=True)
     variants = args.variant or list(VARIANTS)
@@ -115,7 +116,7 @@ def study(args):
     report(f"upset study of {', '.join(chosen)} on {jobs} workers")
     results, holds, runner = critical(setup, netlists, out / "drawn", jobs, report)
     spacing = spacing_table(setup, gds, base_rules)
-    data = {"command": COMMAND, "revision": revision(), "stated_fc": STATED_FC,
+    data = {"command": COMMAND, "revision": commit, "stated_fc": STATED_FC,
             "corners": [corner.name for corner in setup.corners],
             "targets": {target.name: {"kind": target.kind, "struck": target.struck,
                                       "storage": target.storage_nets()} for target in setup.targets},
