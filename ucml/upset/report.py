@@ -313,6 +313,9 @@ def _variant_sections(data, stated):
             cells = [_cell(least[name][cell, net][0], stated) for name in simulated]
             lines.append(f"| {cell} | {net} | " + " | ".join(cells) + " |")
 
+    lines += ["", "The simulations have no substrate model, so a variant moves a critical charge only through the "
+                  "extracted capacitance and wiring of its nets. What a wider spacing or a ring buys against charge "
+                  "shared between neighbouring junctions shows in the spacing table alone."]
     for name, entry in data["variants"].items():
         if "not_extracted" not in entry:
             continue

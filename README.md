@@ -25,5 +25,5 @@ The template, the stage sizes and the measurements behind them are in `doc/templ
 
 The `kit` bench (`benches/kit.sp` with `benches/kit.py`) measures each ucml cell beside its kit counterpart, sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1, in one deck: delays at 5 fF and 20 fF, supply power at 1, 2 and 4 Gb/s, the serial rates of both muxes, and the toggle rates of ucml_buf_x1 and ucml_latch. How it drives and judges the cells is in `doc/kit.md`, and its figures are in the datasheet.
 
-The `upset` bench (`python -m ucml.upset bench`, run by signoff) strikes every net of the extracted cells that holds an n+ source or drain junction once with the stated 30 fC, in every input state, and a storage cell while it holds, 20 ps and 0.5 ns after its closing edge with `D` turning at the hold of the committed Liberty and again 0.5 ns later. It prints `upset.fraction_pct` and `upset.storage_upsets`. `make upset-study` finds the critical charge of every net by bisection, measures the n+ spacing of every pair of struck nets on the GDS, repeats both for layout variants with the rings left out and the pair spacing doubled and tripled (drawn and extracted under `build/upset/variants/`), and writes `doc/upset.md`. It takes about half an hour on 8 cores. `make upset-test` runs the study's own tests, which the planted `charge_extractor` fault must fail.
+The `upset` bench (`python -m ucml.upset bench`, run by signoff) strikes every net of the extracted cells that holds an n+ source or drain junction once with the stated 30 fC, in every input state, and a storage cell while it holds, 20 ps and 0.5 ns after its closing edge with `D` turning at the hold of the committed Liberty and again 0.5 ns later. It prints `upset.fraction_pct` and `upset.storage_upsets`. `make upset-study` finds the critical charge of every net by bisection, measures the n+ spacing of every pair of struck nets on the GDS, repeats both for layout variants with the rings left out and the pair spacing doubled and tripled (drawn and extracted under `build/upset/variants/`), and writes `doc/upset.md`. It took 17 minutes with 6 workers (76 core-minutes of ngspice) at commit c13cf1f. `make upset-test` runs the study's own tests, which the planted `charge_extractor` fault must fail.
 
