@@ -49,7 +49,7 @@ BIAS_AFTER = 10e-9
 # Load resistors are measured with the stated swing across them
 RL_VOLTAGE = 0.45
 
-# A data edge at the pins may lie this far from where it was aimed, and its hold move this much once re-read
+# A data edge at the pins may lie this far from where it was aimed
 DATA_TOLERANCE = 1e-12
 
 # Strike waveform points after the strike, in seconds
