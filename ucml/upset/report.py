@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 
 from ..cells import CELLS
-from ..characterise import spice
+from ..characterise import read_config, spice
 from ..rules import KitError, RuleError, Rules
 from . import STATED_FC, charge_passes, format_charge, least_charge
 from .errors import UpsetError
@@ -164,7 +164,6 @@ def study(args):
 
 
 def _library_cells(config_path):
-    from ..characterise import read_config
     return read_config(config_path).get("library", {}).get("cells", [])
 
 
