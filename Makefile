@@ -4,6 +4,8 @@ PYTHON := $(VENV)/bin/python
 BASE_PYTHON ?= python3
 TYPICAL := typ_1p20V_25C
 KIT_CELLS := sg13g2_buf_1 sg13g2_dlhq_1 sg13g2_mux2_1
+# Workers for the tests, from the cores that this process may use rather than the machine's count
+JOBS ?= $(shell $(BASE_PYTHON) -c 'import os; print(len(os.sched_getaffinity(0)))')
 
 all: cells lib
 
@@ -41,11 +43,12 @@ upset-study: cells
 	$(PYTHON) -m ucml.upset study
 
 # The upset study's own tests, which the charge_extractor fault must fail
-upset-test: $(VENV)/installed
+upset-test: cells
 	$(PYTHON) -m pytest -q tests/test_upset.py
 
-test: $(VENV)/installed
-	$(PYTHON) -m pytest -q tests
+# The tests read the drawn and extracted cells, so they build them first
+test: cells
+	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
 # Ring, pair spacing and template checks of the built cells against the committed LEF
 check: gds

@@ -57,7 +57,7 @@ def test_unknown_corner_and_cell(capsys):
     assert between.main(["--corner", "nocorner"]) == 2
     assert "corner nocorner is not a locked corner" in capsys.readouterr().err
     assert between.main(["--cell", "nocell"]) == 2
-    assert "cell nocell is not a logic cell" in capsys.readouterr().err
+    assert "cell nocell is not a cell" in capsys.readouterr().err
 
 
 def test_geometric_middle_of_a_decade():

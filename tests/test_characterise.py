@@ -13,7 +13,7 @@ from ucml.characterise.__main__ import COMMAND
 
 ROOT = Path(__file__).resolve().parent.parent
 TYPICAL = "typ_1p20V_25C"
-LIBRARY_CELLS = ["ucml_buf_x1", "ucml_latch", "ucml_mux2"]
+LIBRARY_CELLS = ["ucml_bias", "ucml_buf_x1", "ucml_latch", "ucml_mux2", "ucml_tap"]
 MUX = "(S & A1) | (!S & A0)"
 PS = 1e-12
 
@@ -538,7 +538,7 @@ def characterise(*options):
 @pytest.mark.parametrize("options, named", [
     (["--cell", "nocell"], "cell nocell"),
     (["--corner", "nocorner"], "corner nocorner"),
-    (["--extracted", "{empty}"], "{empty}/ucml_buf_x1.spice"),
+    (["--extracted", "{empty}"], "{empty}/ucml_bias.spice"),
 ], ids=["cell", "corner", "netlist"])
 def test_command_line_bad_input(tmp_path, options, named):
     empty = tmp_path / "extracted"
@@ -637,21 +637,43 @@ def latch_table(stored, final, move=0.0):
     return {"time": time, "v(Q)": q + 0.7, "v(Q_N)": np.full(time.size, 0.7)}
 
 
-def test_stored_value_just_inside_and_past_half(cells):
+def test_stored_value_just_inside_and_past_half(cells, typical):
     latch, cell = arcs.KINDS["ucml_latch"], cells["ucml_latch"]
     for final, expected in ((0.226, True), (0.224, False), (-0.45, False)):
-        verdict = latch.judge(latch_table(-0.45, final), cell, "setup", 1, 900 * PS)
+        verdict = latch.judge(latch_table(-0.45, final), cell, typical, "setup", 1, 900 * PS)
         print(f"setup: stored -0.45 V, final {final} V: {'works' if verdict else 'fails'}")
         assert verdict is expected
 
 
-def test_hold_move_just_inside_and_past_the_limit(cells):
+# A holding latch whose high output dips and whose low output rises, each by its own amount past its legal level
+def hold_table(corner, dip, rise):
+    time = np.array([0.0, arcs.START, 300 * PS, 600 * PS, 900 * PS])
+    high = corner.high + 0.02
+    low = corner.low - 0.1
+    q = np.array([high, high, corner.high - dip, high, high])
+    q_n = np.array([low, low, corner.low + rise, low, low])
+    return {"time": time, "v(Q)": q, "v(Q_N)": q_n}
+
+
+def test_hold_excursion_just_inside_and_past_the_limit(cells, typical):
     latch, cell = arcs.KINDS["ucml_latch"], cells["ucml_latch"]
-    limit = arcs.HOLD_MOVE * 0.45
-    for move, expected in ((limit - 1e-3, True), (limit + 1e-3, False)):
-        verdict = latch.judge(latch_table(0.45, 0.45, move), cell, "hold", 1, 900 * PS)
-        print(f"hold: move {move * 1000:.1f} mV of 450 mV: {'works' if verdict else 'fails'}")
+    limit = arcs.HOLD_MOVE * (typical.high - typical.low)
+    for dip, rise, expected in ((limit - 1e-3, 0.0, True), (limit + 1e-3, 0.0, False),
+                                (0.0, limit - 1e-3, True), (0.0, limit + 1e-3, False)):
+        verdict = latch.judge(hold_table(typical, dip, rise), cell, typical, "hold", 1, 900 * PS)
+        print(f"hold: Q {dip * 1000:.1f} mV under its level, Q_N {rise * 1000:.1f} mV over: "
+              f"{'works' if verdict else 'fails'}")
         assert verdict is expected
+
+
+# The worse output decides, whichever of the two it is
+def test_hold_excursion_takes_the_worse_output(cells, typical):
+    cell = cells["ucml_latch"]
+    limit = arcs.HOLD_MOVE * (typical.high - typical.low)
+    for dip, rise in ((limit + 0.01, limit - 0.05), (limit - 0.05, limit + 0.01)):
+        found = bench.excursion(hold_table(typical, dip, rise), cell, typical, arcs.START - PS)
+        print(f"dip {dip * 1000:.1f} mV, rise {rise * 1000:.1f} mV: excursion {found * 1000:.1f} mV")
+        assert found == pytest.approx(max(dip, rise))
 
 
 # An output that moves by less than half the legal window is no edge

@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 // ucml_buf_x1
-module ucml_buf_x1 (A, A_N, Y, Y_N);
-  input A, A_N;
+module ucml_buf_x1 (A, A_N, Y, Y_N, VBN);
+  input A, A_N, VBN;
   output Y, Y_N;
 
   assign Y = A;

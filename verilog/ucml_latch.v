@@ -1,7 +1,7 @@
 `timescale 1ps/1ps
 // ucml_latch
-module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N);
-  input D, D_N, CLK, CLK_N;
+module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N, VBN);
+  input D, D_N, CLK, CLK_N, VBN;
   output Q, Q_N;
   reg q;
 
@@ -17,7 +17,7 @@ module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N);
     (posedge CLK => (Q : D)) = (124, 146);
     (D => Q_N) = (109, 93);
     (posedge CLK => (Q_N : D)) = (124, 146);
-    $setuphold(negedge CLK, D, 77, -38);
+    $setuphold(negedge CLK, D, 77, -26);
     // least CLK pulse width 156 ps, in the Liberty only
   endspecify
 endmodule

@@ -1,4 +1,5 @@
 # Characterisation of the ucml cells
+import os
 import re
 import tomllib
 from dataclasses import dataclass, field
@@ -10,6 +11,11 @@ SUPPLIES = ("VBN", "VDD", "VSS")
 
 class CharacteriseError(Exception):
     """A cell, corner, netlist or run that the characteriser cannot use; nothing is written."""
+
+
+# Count the cores that this process may run on, which a container or taskset can hold below the machine's
+def usable_cores():
+    return len(os.sched_getaffinity(0))
 
 
 # Area of a cell from the SIZE of its LEF, in um2
@@ -113,10 +119,21 @@ def logic_cells(config):
     return found
 
 
+# Collect the cells with no logic, which a stated bench judges instead
+def plain_cells(config):
+    found = {}
+    for entry in config.get("cell", []):
+        if "legal" in entry or "bench" not in entry:
+            continue
+        ports = entry["ports"].split()
+        found[entry["name"]] = Cell(entry["name"], ports, [], [], "")
+    return found
+
+
 # Pick the corners and cells of a run, all of them by default, and refuse any that the library does not have
 def choose(config, corner_names, cell_names, kinds):
     locked = corners(config)
-    cells = {name: cell for name, cell in logic_cells(config).items() if name in kinds}
+    cells = {name: cell for name, cell in {**logic_cells(config), **plain_cells(config)}.items() if name in kinds}
     chosen_corners = list(corner_names) or list(locked)
     chosen_cells = list(cell_names) or sorted(cells)
     for name in chosen_corners:
@@ -124,5 +141,5 @@ def choose(config, corner_names, cell_names, kinds):
             raise CharacteriseError(f"corner {name} is not a locked corner ({', '.join(locked)})")
     for name in chosen_cells:
         if name not in cells:
-            raise CharacteriseError(f"cell {name} is not a logic cell of the library ({', '.join(sorted(cells))})")
+            raise CharacteriseError(f"cell {name} is not a cell of the library ({', '.join(sorted(cells))})")
     return locked, cells, chosen_corners, chosen_cells

@@ -1,11 +1,10 @@
 # Characterise the logic cells into one Liberty file a corner
 import argparse
-import os
 import sys
 import time
 from pathlib import Path
 
-from . import CONFIG, CharacteriseError, choose, lef_area, read_config
+from . import CONFIG, CharacteriseError, choose, lef_area, read_config, usable_cores
 from .arcs import KINDS
 from .bench import EXTRACTED, netlists
 from .liberty import write
@@ -24,7 +23,7 @@ def main(argv=None):
     parser.add_argument("--lef", default="build/lef")
     parser.add_argument("--corner", action="append", default=[])
     parser.add_argument("--cell", action="append", default=[])
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=usable_cores())
     args = parser.parse_args(argv)
     try:
         return characterise(args)

@@ -2,20 +2,23 @@
 import itertools
 from dataclasses import dataclass
 
-from . import CharacteriseError
-from .bench import SLEW_SHARE, START, Drive, Window, charges, moved, operating, reach, responses, simulate, stored
+from . import CharacteriseError, spice
+from .bench import (SLEW_SHARE, START, Drive, Window, charges, excursion, netlists, operating, reach, responses, simulate,
+                    stored)
 
 # Index of every delay table: input slew (20-80%) and output load, in s and F
-SLEWS = (10e-12, 25e-12, 45e-12, 70e-12, 100e-12, 140e-12, 200e-12, 280e-12)
+SLEWS = (10e-12, 25e-12, 45e-12, 70e-12, 100e-12, 140e-12, 200e-12, 280e-12, 400e-12)
 LOADS = (5e-15, 10e-15, 15e-15, 20e-15, 30e-15, 40e-15, 80e-15, 120e-15)
 # Load of one ucml_buf_x1 input, rounded to the nearest index point
 FANOUT_LOAD = 30e-15
 HOLD_LOAD = 1e-18
-# Share of the swing that a holding output may move; a tenth under half, because the move grows only slowly as D comes earlier
+# Share of the legal window that a holding output may go past its legal level; a tenth under the half that
+# signoff allows, because the excursion grows only slowly as D comes earlier
 HOLD_MOVE = 0.45
-# Index of each constraint table: constrained pin and clock slew; the hold needs more points, because it bends
-CONSTRAINT_SLEWS = {"setup": (10e-12, 60e-12, 160e-12), "hold": (10e-12, 30e-12, 70e-12, 160e-12),
-                    "pulse": (10e-12, 60e-12, 160e-12)}
+# Index of each constraint table: constrained pin and clock slew; the hold needs more points, because it bends.
+# The top points reach the slews of a latch or mux output that drives a latch in a slice.
+CONSTRAINT_SLEWS = {"setup": (10e-12, 60e-12, 160e-12, 320e-12), "hold": (10e-12, 30e-12, 70e-12, 160e-12, 320e-12),
+                    "pulse": (10e-12, 60e-12, 160e-12, 320e-12)}
 RESOLUTION = 1e-12
 LIMIT = 1e-9
 JUDGE_AFTER = 0.4e-9
@@ -319,12 +322,14 @@ class Latch:
         return {self.enable: clock, self.data: data}, load, max(closing, moving) + JUDGE_AFTER, expected
 
     @staticmethod
-    def judge(table, cell, kind, expected, stop):
+    def judge(table, cell, corner, kind, expected, stop):
         start = stored(table, cell, START - 1e-12)
         final = stored(table, cell, stop - 1e-12)
         wanted = 1 if expected else -1
         if kind == "hold":
-            return final * wanted >= 0.5 * abs(start) and moved(table, cell, START - 1e-12) <= HOLD_MOVE * abs(start)
+            window = corner.high - corner.low
+            return (final * wanted >= 0.5 * abs(start)
+                    and excursion(table, cell, corner, START - 1e-12) <= HOLD_MOVE * window)
         return final * wanted >= 0.5 * abs(start)
 
     # Check several values and offsets of one constraint in one ngspice run
@@ -340,7 +345,7 @@ class Latch:
                 for index, verdict in enumerate(verdicts):
                     if verdict is None:
                         _, _, stop, expected = next(plans)
-                        verdicts[index] = self.judge(next(tables), cell, kind, expected, stop)
+                        verdicts[index] = self.judge(next(tables), cell, corner, kind, expected, stop)
             return verdicts
 
         return check_all
@@ -350,9 +355,56 @@ class Latch:
         return lambda offset: check_all([(value, offset)])[0]
 
 
-# ucml_bias and ucml_tap have no timing and stay out of the libraries; their benches judge them
+class Plain:
+    """A cell with no logic: pins and their capacitance only, each input held at its operating point."""
+
+    # Frequency of the capacitance reading, low enough that the bias cell's filter counts in full
+    FREQUENCY = 1e6
+
+    def __init__(self, drives, outputs=()):
+        self.drives = drives
+        self.outputs = outputs
+
+    def tasks(self, cell, corner):
+        return [Task(cell.name, corner.name, "pins", ())]
+
+    # Read each input's capacitance from an AC run around the operating point, one input at a time
+    def run(self, task, cell, corner, folder):
+        paths = netlists(cell)
+        found = {}
+        for pin, (kind, value) in self.drives.items():
+            lines = [f"* {cell.name} {pin} capacitance at {corner.name}", spice.header(corner)]
+            lines += [f".include {path}" for path in paths]
+            lines += [f"vdd VDD 0 {corner.vdd:g}", "vss VSS 0 0"]
+            if kind == "current":
+                lines.append(f"i{pin.lower()} VDD {pin} dc {value:g} ac 1")
+                admittance = f"1 / v({pin})"
+            else:
+                lines.append(f"v{pin.lower()} {pin} 0 dc {value:g} ac 1")
+                admittance = f"-i(v{pin.lower()})"
+            # Start the bias loop near its operating point, because an ideal reference source leaves it no other DC path
+            floating = [port for port in cell.ports if port not in ("VDD", "VSS") and self.drives.get(port, ("",))[0] != "voltage"]
+            lines += [".nodeset " + " ".join(f"v({port})={TRACK:g}" for port in floating)] if floating else []
+            lines += [f"xdut {' '.join(cell.ports)} {cell.name}", ".control", "set wr_singlescale", "set wr_vecnames",
+                      f"ac lin 3 {0.5 * self.FREQUENCY:g} {1.5 * self.FREQUENCY:g}",
+                      f"let cap = imag({admittance}) / (2 * pi * real(frequency))",
+                      "wrdata cap.txt cap", ".endc", ".end", ""]
+            (table,) = spice.run(folder, "\n".join(lines), ["cap.txt"])
+            capacitance = float(table["cap"][1])
+            if not capacitance > 0:
+                raise CharacteriseError(f"{cell.name} {pin}: capacitance of {capacitance:g} F at {corner.name}")
+            found[pin] = capacitance
+        return {"capacitance": found}
+
+
+# The reference current of the bias fixture, and the bias track near its operating point
+REFERENCE = 50e-6
+TRACK = 0.5
+
 KINDS = {
     "ucml_buf_x1": Combinational({"Y": "A"}),
     "ucml_mux2": Combinational({"Y": "(S & A1) | (!S & A0)"}),
     "ucml_latch": Latch("D", "CLK"),
+    "ucml_bias": Plain({"IREF": ("current", REFERENCE)}, outputs=("VBN",)),
+    "ucml_tap": Plain({"VBN": ("voltage", TRACK)}),
 }

@@ -185,14 +185,16 @@ def stored(table, cell, at):
     return value_at(time, table[f"v({true})"], at) - value_at(time, table[f"v({cell.complement[true]})"], at)
 
 
-# Return the largest move of any output away from its level at a time
-def moved(table, cell, since):
+# Return the furthest that any output goes past its legal level towards the other one, from a time on
+def excursion(table, cell, corner, since):
     time = table["time"]
-    largest = 0.0
+    middle = 0.5 * (corner.low + corner.high)
+    furthest = 0.0
     for true in cell.outputs:
         for pin in (true, cell.complement[true]):
-            wave = table[f"v({pin})"]
-            level = value_at(time, wave, since)
-            largest = max(largest, float(np.max(np.abs(wave[time >= since] - level))))
-    return largest
-
+            wave = table[f"v({pin})"][time >= since]
+            if value_at(time, table[f"v({pin})"], since) > middle:
+                furthest = max(furthest, corner.high - float(np.min(wave)))
+            else:
+                furthest = max(furthest, float(np.max(wave)) - corner.low)
+    return furthest

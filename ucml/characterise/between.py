@@ -1,13 +1,12 @@
 # Table accuracy between index points
 import argparse
 import math
-import os
 import sys
 import time
 from pathlib import Path
 
-from . import CONFIG, CharacteriseError, choose, read_config
-from .arcs import CONSTRAINT_SLEWS, KINDS, LOADS, SLEWS, Task, worst
+from . import CONFIG, CharacteriseError, choose, read_config, usable_cores
+from .arcs import CONSTRAINT_SLEWS, KINDS, LOADS, SLEWS, Plain, Task, worst
 from .libread import lookup, read, table
 
 TOLERANCE = 0.05
@@ -102,10 +101,11 @@ def main(argv=None):
     parser.add_argument("--runs", default="build/between")
     parser.add_argument("--corner", action="append", default=[])
     parser.add_argument("--cell", action="append", default=[])
-    parser.add_argument("--jobs", type=int, default=os.cpu_count() or 1)
+    parser.add_argument("--jobs", type=int, default=usable_cores())
     args = parser.parse_args(argv)
     try:
-        locked, cells, chosen_corners, chosen_cells = choose(read_config(args.config), args.corner, args.cell, KINDS)
+        timed = {name: kind for name, kind in KINDS.items() if not isinstance(kind, Plain)}
+        locked, cells, chosen_corners, chosen_cells = choose(read_config(args.config), args.corner, args.cell, timed)
         libraries = {corner: read(Path(args.lib) / f"ucml_{corner}.lib") for corner in chosen_corners}
         entries = [(task, cells[name], locked[corner], KINDS[name]) for corner in chosen_corners
                    for name in chosen_cells for task in shifted(KINDS[name], cells[name], locked[corner])]

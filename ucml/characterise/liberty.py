@@ -86,6 +86,8 @@ TEMPLATES = {"combinational": "delay_template", "rising_edge": "delay_template",
 
 def _cell(model):
     lines = [f"  cell ({model.name}) {{", f"    area : {model.area:.6g};"]
+    if model.plain:
+        lines.append("    dont_use : true;")
     if model.leakage:
         total = sum(value for _, value in model.leakage) / len(model.leakage)
         lines.append(f"    cell_leakage_power : {total * UW:.6g};")
@@ -102,6 +104,10 @@ def _cell(model):
         for key in ("capacitance", "rise_capacitance", "fall_capacitance"):
             if key in attributes:
                 lines.append(f"      {key} : {attributes[key] * PF:.6g};")
+        if "max_transition" in attributes:
+            lines.append(f"      max_transition : {attributes['max_transition'] * NS:.6g};")
+        if "max_capacitance" in attributes:
+            lines.append(f"      max_capacitance : {attributes['max_capacitance'] * PF:.6g};")
         if "function" in attributes:
             lines.append(f'      function : "{attributes["function"]}";')
         for timing in model.timings:

@@ -2,7 +2,7 @@
 from dataclasses import dataclass, field
 
 from . import CharacteriseError
-from .arcs import CONSTRAINT_SLEWS, LOADS, SLEWS, Combinational, Latch, condition, worst
+from .arcs import CONSTRAINT_SLEWS, LOADS, SLEWS, Combinational, Latch, Plain, condition, worst
 
 
 @dataclass
@@ -23,6 +23,7 @@ class CellModel:
     power: list = field(default_factory=list)
     leakage: list = field(default_factory=list)
     latch: tuple = ()
+    plain: bool = False
 
 
 def _grid(responses, pin, rising, slews=SLEWS, loads=LOADS, what=""):
@@ -96,9 +97,46 @@ def _leakage(model, corner, states):
         model.leakage.append((condition(entry["state"]), corner.vdd * entry["current"]))
 
 
+# Top of the slew index of each pin of a timing group: the related pin's, and a constraint's own pin too
+def _slew_tops(timing):
+    if timing.kind in ("combinational", "rising_edge"):
+        return {timing.related: SLEWS[-1]}
+    if timing.kind == "min_pulse_width":
+        return {timing.related: CONSTRAINT_SLEWS["pulse"][-1]}
+    kind = timing.kind.split("_")[0]
+    return {timing.pin: CONSTRAINT_SLEWS[kind][-1], timing.related: CONSTRAINT_SLEWS[kind][-1]}
+
+
+# Limit every input to the lowest slew top among its tables, and every output to the top load, so no table is read past its grid
+def _limits(model, cell):
+    tops = {}
+    for timing in model.timings:
+        for pin, top in _slew_tops(timing).items():
+            tops[pin] = min(top, tops.get(pin, top))
+    for pin in cell.inputs:
+        if pin not in tops:
+            raise CharacteriseError(f"{cell.name}: no table uses {pin}")
+        for name in (pin, cell.complement[pin]):
+            model.pins[name]["max_transition"] = tops[pin]
+    for pin in cell.outputs:
+        for name in (pin, cell.complement[pin]):
+            if not any(timing.pin == name and timing.kind in ("combinational", "rising_edge") for timing in model.timings):
+                raise CharacteriseError(f"{cell.name}: no delay table drives {name}")
+            model.pins[name]["max_capacitance"] = LOADS[-1]
+
+
 # Gather the results of every task of one cell at one corner into its Liberty model
 def build(cell, corner, kind, area, results):
     model = CellModel(cell.name, area)
+    if isinstance(kind, Plain):
+        (result,) = results.values()
+        model.plain = True
+        for pin in kind.drives:
+            model.pins[pin] = {"direction": "input", "capacitance": result["capacitance"][pin]}
+        for pin in kind.outputs:
+            model.pins[pin] = {"direction": "output"}
+        return model
+
     for pin in cell.inputs:
         model.pins[pin] = {"direction": "input"}
         model.pins[cell.complement[pin]] = {"direction": "input"}
@@ -153,6 +191,7 @@ def build(cell, corner, kind, area, results):
         _leakage(model, corner, states)
     else:
         raise CharacteriseError(f"{cell.name}: no way to characterise a {type(kind).__name__}")
+    _limits(model, cell)
     return model
 
 

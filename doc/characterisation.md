@@ -56,23 +56,23 @@ ucml_latch is transparent while CLK is 1 and holds while it is 0. Its Liberty ha
 | constraint | the cell works when | load on Q and Q_N |
 |---|---|---|
 | setup | the new D value is stored 0.4 ns after the clock closes, with at least half its swing | 30 fF |
-| hold | the old value is still stored, and no output moves more than 45% of its swing | none |
+| hold | the old value is still stored, and no output goes past its legal level by more than 45% of the legal window | none |
 | pulse width | a CLK pulse of that width stores the opposite value in either direction | 30 fF |
 
-Setup and pulse width are measured with a load of about one ucml_buf_x1 input on each output, because a heavier load on Q makes the latch slower to regenerate. A latch whose outputs carry much more than a fan-out of one needs more setup than its Liberty gives. The hold is judged at no load, where the outputs move most when D changes just before the clock closes. The move grows only slowly as D comes earlier, by about half a percent of the swing a picosecond, so a small difference in the criterion moves the hold by several picoseconds. Signoff judges a hold by half the swing, and the characteriser by 45%, so that the table also holds in signoff's own run.
+Setup and pulse width are measured with a load of about one ucml_buf_x1 input on each output, because a heavier load on Q makes the latch slower to regenerate. A latch whose outputs carry much more than a fan-out of one needs more setup than its Liberty gives. The hold is judged at no load, where the outputs move most when D changes just before the clock closes. The excursion grows only slowly as D comes earlier, by about 2 mV a picosecond at the slow corner, so a small difference in the criterion moves the hold by several picoseconds. Signoff allows an output that should stand to go past its legal level (VDD - level_high for a high output, VDD - level_low for a low one) by half the 0.32 V window, and the characteriser by 45%, so that the table also holds in signoff's own run. An earlier criterion measured the move from the output's own level against its own swing of about 0.49 V at the slow corner. It let the high output dip about 0.2 V, and signoff found the hold at slow_1p08V_125C (D 160 ps, CLK 10 ps) 4 ps too early once the 320 ps index points made it check that grid point.
 
 ## Indices
 
-The delay tables use eight input slews and eight loads.
+The delay tables use nine input slews and eight loads.
 
 | index | points |
 |---|---|
-| input slew (ps) | 10, 25, 45, 70, 100, 140, 200, 280 |
+| input slew (ps) | 10, 25, 45, 70, 100, 140, 200, 280, 400 |
 | load (fF) | 5, 10, 15, 20, 30, 40, 80, 120 |
-| setup and pulse width: D and CLK slews (ps) | 10, 60, 160 |
-| hold: D and CLK slews (ps) | 10, 30, 70, 160 |
+| setup and pulse width: D and CLK slews (ps) | 10, 60, 160, 320 |
+| hold: D and CLK slews (ps) | 10, 30, 70, 160, 320 |
 
-A ucml_buf_x1 input is 23.8 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The slews run up to the 270 ps that a ucml_buf_x1 gives into 120 fF. The lower end, 10 ps, lies well below the 27 ps that a ucml_buf_x1 gives into 5 fF, to leave room for the faster edges of ucml_buf_x4, which is not drawn yet. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
+A ucml_buf_x1 input is 23.8 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The delay slews run up to 400 ps, because a latch output that drives a ucml_mux2 data input in a slice slews about 290 ps at the typical corner and 320 ps at the slow corner before wiring, and the constraint slews up to 320 ps, because a latch or mux output that drives a latch `D` slews up to 270 ps. The lower end, 10 ps, lies well below the 27 ps that a ucml_buf_x1 gives into 5 fF, to leave room for the faster edges of ucml_buf_x4, which is not drawn yet. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
 
 The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 7 points a delay or slew table, 2 x 2 for the setup, 3 x 3 for the hold and 2 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
 
@@ -96,9 +96,13 @@ The largest error of each kind is the one that comes nearest its bound, so a fig
 
 The `specify` block of each logic cell is written by `python -m ucml.characterise.verilog` from the typical library, at one operating point: the input slew and load of a ucml_buf_x1 that drives one ucml_buf_x1. That point is found from the buffer's own transition table, by feeding its output slew back as its input slew, and is 116 ps and 23.9 fF. Delays are rounded to whole picoseconds under `` `timescale 1ps/1ps ``, and no path uses the `-:` polarity form, which Yosys does not parse. The latch's clock arcs are written as `(posedge CLK => (Q : D))`, and its constraints as one `$setuphold(negedge CLK, D, SETUP, HOLD)` with the larger of the rise and fall values of each. Yosys stops on `$width`, so the least pulse width stays in the Liberty only. The function part of each model is written by hand and kept as it is.
 
+## Limits
+
+Every output carries `max_capacitance` at the top of the load index (120 fF), and every input that a table uses, with its complement, carries `max_transition` at the lowest top among the slew indices of those tables: 400 ps for the pins of ucml_buf_x1 and ucml_mux2, and 320 ps for `D` and `CLK` of ucml_latch, whose setup, hold and pulse-width tables stop there. A timing tool then reports a net that would read a table past its grid, instead of extrapolating in silence. `VBN` and `IREF` carry no limit, because no table uses them.
+
 ## Cells without timing
 
-ucml_bias and ucml_tap are not in the libraries. Signoff requires a capacitance on every input of a cell in a library, and neither IREF, a DC current input whose voltage the bias cell sets itself, nor the bias track VBN has a capacitance that a timing tool could use. Their benches (`bias`, `tap`) judge them at every corner, and a block that places them reads their LEF and their Verilog models, which are empty modules with the right ports.
+ucml_bias and ucml_tap are in every library with their area, their pins and no timing, and are marked `dont_use` so that synthesis never picks them. Signoff requires a capacitance on every input of a cell in a library, so `IREF` of the bias cell and `VBN` of the tap carry the capacitance of an AC run at 1 MHz around the operating point (50 uA into `IREF`, `VBN` held at 0.5 V). `IREF` is about 1.2 pF, nearly all of it the bias filter behind the rppd resistor, and the tap's `VBN` about 0.12 fF of wiring. Their benches (`bias`, `tap`) judge them at every corner.
 
 ## Cost
 
