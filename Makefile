@@ -50,6 +50,15 @@ upset-test: cells
 test: cells
 	$(PYTHON) -m pytest -q -n $(JOBS) tests
 
+# Compare every input capacitance of the libraries with a second simulation on the extracted cells
+LIBS ?= $(wildcard lib/ucml_*.lib)
+capacitance: cells
+	$(PYTHON) -m ucml.views.capacitance $(LIBS)
+
+# Read the Release 1 slice netlist into Yosys and time it in OpenSTA at every corner
+design: $(VENV)/installed
+	$(PYTHON) -m ucml.views.design
+
 # Ring, pair spacing and template checks of the built cells against the committed LEF
 check: gds
 	$(PYTHON) -m ucml.checks --gds build/gds --lef lef
@@ -60,4 +69,4 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-.PHONY: all gds cells lib views datasheet datasheet-check upset-study upset-test test check
+.PHONY: all gds cells lib views datasheet datasheet-check upset-study upset-test test capacitance design check

@@ -2,13 +2,12 @@ Design review
 =============
 
 The design reviews of the ucml plan raised the findings R1 to R27, and later
-reviews R28 to R39, of which R33 and R35 are kept here so far. Each one
-names a case in which the first plan fails, and the architecture now carries
-the fix for every one of them. The table gives, for each finding, the failing
-case, its severity, the fix, the test or run that covers it and where that
-test stands in CI today. A spec row without a bench is listed as
-``ucml:spec:ROW`` in ``signoff/pending``, so you can match each open entry
-against the end of a CI log.
+reviews R28 to R39. Each one names a case in which the first plan fails, and
+the architecture now carries the fix for every one of them. The table gives,
+for each finding, the failing case, its severity, the fix, the test or run
+that covers it and where that test stands in CI today. A spec row without a
+bench is listed as ``ucml:spec:ROW`` in ``signoff/pending``, so you can match
+each open entry against the end of a CI log.
 
 .. list-table::
    :header-rows: 1
@@ -371,6 +370,79 @@ against the end of a CI log.
        with ``doc/`` by ``make datasheet-check``, and
        ``tests/test_datasheet.py`` fails on a figure changed at the third
        significant figure in either direction.
+   * - R28
+     - A structural netlist of the 2:1 stage stops in Yosys because the
+       Verilog models lack ``VBN``. OpenSTA takes ucml_bias as a black box
+       and extrapolates a 283 ps slew in silence, and a halved ``A1_N``
+       capacitance passes every check.
+     - serious
+     - Every view carries the same pins, the cells without logic are in the
+       Liberty, every pin has a limit at the edge of its grid, and every input
+       capacitance meets a second simulation (architecture, Views in a
+       design).
+     - ``tests/test_design.py`` with its must-fail cases, and
+       ``tests/test_capacitance.py`` with the ``complement_capacitance_halved``
+       fault.
+     - covered: the Verilog models of every logic cell have a ``VBN`` input,
+       and ucml_bias and ucml_tap have ``dont_use`` Liberty cells with area,
+       pins and the capacitance of ``IREF`` and ``VBN``, without timing, at
+       every corner. Every output has a ``max_capacitance`` of 120 fF (the top
+       of the load index). Inputs with delay tables only have a
+       ``max_transition`` of 0.4 ns, and ``D`` and ``CLK`` of the latch one of
+       0.32 ns. ``tests/test_design.py`` maps ``tests/cases/ucml_ser2.v`` with
+       ``hierarchy -check`` and times it in OpenSTA at all three corners
+       with a 2 GHz clock on ``CKI``, with no slew or load violation. It must
+       fail on a load just past the limit, a model without ``VBN``, a garbled
+       Liberty, an unknown cell and a Liberty without limits.
+       ``tests/test_capacitance.py`` compares every input capacitance,
+       complement pins included, with a charge integral on the extracted
+       netlist at every corner, and catches ``complement_capacitance_halved``
+       (one complement pin halved by the characteriser).
+   * - R29
+     - One ucml_buf_x1 on the mux select and both latch clocks sees about
+       117 fF and never settles at 2 GHz, which costs the stage 64 mV of
+       margin at the slow corner.
+     - minor
+     - Each clock load has its own ucml_buf_x1, until a ucml_buf_x4 can take
+       their place.
+     - The ``ser2`` bench at 4, 5 and 6 Gb/s at every corner.
+     - open: the slice netlist ``tests/cases/ucml_ser2.v`` already gives each
+       clock load its own ucml_buf_x1. The ``ser2`` bench comes with the
+       Release 1 slice.
+   * - R30
+     - ``bias_track_moved`` moves the track in every cell alike, so abutted
+       tracks still join and slice LVS cannot catch it.
+     - serious
+     - The template check catches a move of the whole template. A second
+       fault moves the track in one cell's generator, which splits ``VBN`` in
+       the slice and must fail its ``lvs``.
+     - Both faults on every CI run.
+     - partly covered: the template check catches ``bias_track_moved`` on
+       every CI run. Open: the one-cell fault and the slice ``lvs`` that must
+       catch it come with the Release 1 slice.
+   * - R31
+     - On a fresh clone ``make test`` alone gave 30 errors and one failure,
+       because the tests read netlists that only ``make cells`` extracts.
+     - serious
+     - ``make test`` builds what its tests read, and CI runs it on the clean
+       checkout before anything else is built.
+     - ``.ci/run``.
+     - covered: ``make test`` runs ``make cells`` first, and ``.ci/run`` runs
+       ``make test`` as its first build step on the clean checkout.
+   * - R32
+     - A clean CI run of the five Release 1 cells took 92 core-minutes with
+       the tests on one core, and scaled to Release 2 it passes the bound of
+       240.
+     - serious
+     - The tests run on a worker pool, the characteriser and the benches
+       batch the runs of one cell and corner in one ngspice process, and the
+       slice bench keeps its full pattern at 4 Gb/s only.
+     - The stage times printed by ``.ci/run`` and given in each closing note.
+     - partly covered: the tests run on a pytest-xdist pool sized from the
+       usable cores, the characteriser and the ``upset`` bench batch their
+       runs in one ngspice process per cell and corner, and ``.ci/run``
+       prints the wall time and core-minutes of each stage. Open: the cuts
+       made before the Release 2 cells.
    * - R33
      - The drawn latch's Liberty lets ``D`` turn 26 to 47 ps before the
        closing edge. A storage strike with ``D`` turning 0.5 ns after the edge
@@ -386,6 +458,15 @@ against the end of a CI log.
        ``D`` at the hold, a 30 fC strike 20 ps after the edge upsets Q and
        Q_N of ucml_latch at all three corners, so ``upset_storage`` reads 2
        and stays in ``signoff/pending``.
+   * - R34
+     - As a divide-by-two the drawn latch reaches only 3.0 to 3.5 GHz, and the
+       one narrower variant that reaches 4 GHz flips at 8.2 fC.
+     - serious
+     - A sizing step ahead of ucml_dff weighs the closing edge against the
+       storage, held, toggle and kit-delay rows together.
+     - The ``dff`` toggle bench and the ``upset`` bench at every corner.
+     - open: the sizing step, with the hardened hold, the latch sizing and the
+       ``dff`` toggle bench.
    * - R35
      - At the functional hold limit a latch keeps only about 45 mV of its
        differential at the closing edge, so some 7 fC flips it and no size
@@ -401,6 +482,62 @@ against the end of a CI log.
        Liberty, so it will strike at the hardened hold without a code
        change. Open: the hardened hold, its bench and its row come with the
        sizing step.
+   * - R36
+     - A latch output that drives a mux2 data input slews 291 ps at typical
+       and 317 ps at slow, past the 280 ps top of the slew index, and ``D``
+       slews of the 4:1 slice pass the 160 ps top of the constraint indices.
+     - serious
+     - The delay indices reach about 400 ps and the constraint indices about
+       320 ps, and each input's ``max_transition`` is the lowest top among its
+       tables.
+     - The Yosys and OpenSTA test of each slice netlist at every corner, and
+       ``arcs``.
+     - covered: the delay slew index reaches 400 ps and the constraint
+       indices 320 ps, each input's ``max_transition`` is the lowest top of
+       its tables, and OpenSTA finds no ``max_slew`` violation in
+       ``tests/cases/ucml_ser2.v`` at any corner. Signoff ``arcs`` passes at
+       the grid points. The check between grid points,
+       ``python -m ucml.characterise.between``, is a separate study and does
+       not run in CI. Its run at 0495d6b found 18 hold points between the
+       160 and 320 ps ``D`` slews outside 5% or 2 ps, all on the safe side
+       (a later hold than the cell needs, by up to 4.5 ps).
+   * - R37
+     - An x2 stage doubles every capacitance with its current, so its time
+       constants stay the same, and one ucml_buf_x1 on both latch clocks of
+       the flip-flop reaches about a third of its swing at 4 GHz.
+     - serious
+     - The x2 fallback is withdrawn. ucml_dff buffers each latch clock inside
+       the cell, and the toggle rate rests on the sizing study, with the
+       hardened hold bounded by the latch's CLK-to-Q delay.
+     - The ``dff`` toggle bench with a ucml_buf_x1 on ``CLK``, and the table
+       of the sizing study.
+     - open: the sizing step and ucml_dff.
+   * - R38
+     - The kit's LVS deck joins every ptap to one substrate net, so slice LVS
+       passes with a cut VSS rail or with a tail ring that has no metal strap
+       to VSS.
+     - serious
+     - A project check traces each cell and slice through contacts, metals
+       and vias only, and must find one VDD, one VSS and one ``VBN`` net with
+       every ring strapped to VSS. A removed ring strap and a cut VSS rail are
+       planted against it.
+     - That check and its two faults on every CI run, and the ``ser2``
+       far-tail row.
+     - open: the metal connectivity check and its two faults come with the
+       slices.
+   * - R39
+     - The Release 2 projection was smaller than its own scaling rule gives,
+       priced no stage for a 2-core machine, and started from a run that
+       shared the machine.
+     - serious
+     - The budget is 45 minutes of wall time on 2 cores at every release,
+       pools are sized from the cores the process may use, and a step over
+       budget cuts its own runs first.
+     - The stage table that ``.ci/run`` prints, and each closing note.
+     - covered: the budget is 45 minutes on 2 cores, ``.ci/run`` prints the
+       wall time and core-minutes of each stage, the tests and the
+       characteriser size their pools from ``os.sched_getaffinity``, and every
+       closing note gives the table.
 
 Status
 ------

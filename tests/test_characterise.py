@@ -7,7 +7,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from ucml.characterise import CharacteriseError, arcs, bench, corners, lef_area, libread, model
+from ucml.characterise import CharacteriseError, arcs, bench, corners, lef_area, libread, model, plain_cells
 from ucml.characterise import spice, verilog, waves
 from ucml.characterise.__main__ import COMMAND
 
@@ -727,3 +727,60 @@ def test_area_of_a_lef_without_size(tmp_path):
     (tmp_path / "cell.lef").write_text("MACRO cell\n  SIZE 12.96 23.1 ;\nEND cell\n")
     with pytest.raises(CharacteriseError, match="no SIZE line"):
         lef_area("cell", tmp_path)
+
+
+# Limits of the Liberty: the lowest slew top among an input's tables, and the top load on each output
+
+def latch_model(cell, kinds):
+    found = model.CellModel(cell.name, 1.0)
+    for pin in cell.inputs + cell.outputs:
+        for name in (pin, cell.complement[pin]):
+            found.pins[name] = {"direction": "input" if pin in cell.inputs else "output"}
+    found.timings = [model.Timing(pin, related, kind) for pin, related, kind in kinds]
+    return found
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_limits_take_the_lowest_top_in_either_order(cells, order):
+    cell = cells["ucml_latch"]
+    kinds = [("Q", "D", "combinational"), ("D", "CLK", "hold_falling"), ("Q", "CLK", "rising_edge"),
+             ("Q_N", "D", "combinational"), ("Q_N", "CLK", "rising_edge"), ("CLK", "CLK", "min_pulse_width")][::order]
+    found = latch_model(cell, kinds)
+    model._limits(found, cell)
+    limits = {pin: attributes.get("max_transition", attributes.get("max_capacitance"))
+              for pin, attributes in found.pins.items()}
+    print(limits)
+    assert limits["D"] == limits["D_N"] == arcs.CONSTRAINT_SLEWS["hold"][-1]
+    assert limits["CLK"] == limits["CLK_N"] == arcs.CONSTRAINT_SLEWS["hold"][-1]
+    assert limits["Q"] == limits["Q_N"] == arcs.LOADS[-1]
+    assert arcs.CONSTRAINT_SLEWS["hold"][-1] < arcs.SLEWS[-1]
+
+
+def test_limits_refuse_a_pin_without_a_table(cells):
+    cell = cells["ucml_latch"]
+    found = latch_model(cell, [("Q", "D", "combinational"), ("Q_N", "D", "combinational")])
+    with pytest.raises(CharacteriseError, match="no table uses CLK"):
+        model._limits(found, cell)
+    found = latch_model(cell, [("Q", "D", "combinational"), ("Q", "CLK", "rising_edge")])
+    with pytest.raises(CharacteriseError, match="no delay table drives Q_N"):
+        model._limits(found, cell)
+
+
+# A cell without logic keeps its pins and capacitance and gets no limit
+def test_plain_cell_model(config):
+    cell = plain_cells(config)["ucml_bias"]
+    kind = arcs.KINDS["ucml_bias"]
+    task = arcs.Task("ucml_bias", "typ_1p20V_25C", "pins", ())
+    found = model.build(cell, None, kind, 953.568, {task: {"capacitance": {"IREF": 1.2e-12}}})
+    assert found.plain
+    assert found.pins == {"IREF": {"direction": "input", "capacitance": 1.2e-12}, "VBN": {"direction": "output"}}
+    assert not found.timings
+
+
+# The capacitance run refuses a reading that is not positive
+def test_plain_capacitance_not_positive_fails(config, typical, monkeypatch, tmp_path):
+    cell = plain_cells(config)["ucml_tap"]
+    monkeypatch.setattr(arcs, "netlists", lambda cell: [])
+    monkeypatch.setattr(spice, "run", lambda folder, deck, tables: [{"cap": np.array([0.0, -1e-16, 0.0])}])
+    with pytest.raises(CharacteriseError, match="ucml_tap VBN: capacitance of -1e-16 F"):
+        arcs.KINDS["ucml_tap"].run(arcs.Task("ucml_tap", typical.name, "pins", ()), cell, typical, tmp_path)

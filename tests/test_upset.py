@@ -299,7 +299,7 @@ def hold_group(text):
     raise AssertionError("unclosed hold_falling group")
 
 
-# Replace the latch's hold_falling tables, four rows of four
+# Replace the latch's hold_falling tables, five rows of five
 def with_hold(text, rise, fall):
     marker, _, _ = hold_group(text)
     for sense, rows in (("rise_constraint", rise), ("fall_constraint", fall)):
@@ -311,7 +311,7 @@ def with_hold(text, rise, fall):
 
 
 def flat(value):
-    return [[value] * 4 for _ in range(4)]
+    return [[value] * 5 for _ in range(5)]
 
 
 def liberty(tmp_path, name, text):
@@ -332,8 +332,8 @@ def test_hold_picks_the_data_edge(tmp_path):
 
 # Rows follow the data slew and columns the clock slew, as the template's variables state
 def test_hold_reads_the_data_slew_down_the_rows(tmp_path):
-    rows = [[0.001 * (row + 1)] * 4 for row in range(4)]
-    columns = [[0.001 * (column + 1) for column in range(4)] for _ in range(4)]
+    rows = [[0.001 * (row + 1)] * 5 for row in range(5)]
+    columns = [[0.001 * (column + 1) for column in range(5)] for _ in range(5)]
     text = with_hold(LIBERTY.read_text(), rows, columns)
     library = Library(liberty(tmp_path, "axes.lib", text))
     assert library.hold("ucml_latch", True, 30 * PS, 160 * PS) / PS == pytest.approx(2)
@@ -364,7 +364,7 @@ def test_missing_liberty_fails(tmp_path):
 
 def test_hold_outside_the_table_fails():
     library = Library(LIBERTY)
-    for data_slew, clock_slew in ((200 * PS, 60 * PS), (60 * PS, 5 * PS)):
+    for data_slew, clock_slew in ((400 * PS, 60 * PS), (60 * PS, 5 * PS)):
         with pytest.raises(UpsetError, match="outside the table"):
             library.hold("ucml_latch", True, data_slew, clock_slew)
 

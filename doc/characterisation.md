@@ -74,23 +74,23 @@ The delay tables use nine input slews and eight loads.
 
 A ucml_buf_x1 input is 23.8 fF at the typical corner, so the loads run from a fifth of a fan-out of one to five ucml_buf_x1 inputs. The delay slews run up to 400 ps, because a latch output that drives a ucml_mux2 data input in a slice slews about 290 ps at the typical corner and 320 ps at the slow corner before wiring, and the constraint slews up to 320 ps, because a latch or mux output that drives a latch `D` slews up to 270 ps. The lower end, 10 ps, lies well below the 27 ps that a ucml_buf_x1 gives into 5 fF, to leave room for the faster edges of ucml_buf_x4, which is not drawn yet. The slew points are dense in the middle because the two-level cells have a fall slew with a minimum near 70 to 100 ps of input slew, and the load points are dense at the low end, where the output's own capacitance bends the slew curve.
 
-The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (7 x 7 points a delay or slew table, 2 x 2 for the setup, 3 x 3 for the hold and 2 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points.
+The indices were checked by `python -m ucml.characterise.between`, which simulates every arc of every cell at the geometric middle of each index interval (8 x 7 points a delay or slew table, 3 x 3 for the setup, 4 x 4 for the hold and 3 for the pulse width) and compares it with the bilinear lookup of the built library, at 5% or 2 ps as signoff's `arcs` check allows at the grid points. The study is not part of CI.
 
-The run at commit 4c3a78c (`python -m ucml.characterise.between`, 108 s on 8 cores, 305 ngspice runs) compared 7,146 points over the three corners, and every one lay within 5% or 2 ps:
+The run at commit 0495d6b (`python -m ucml.characterise.between --jobs 6`, 168 s, 581 ngspice runs, 15 core-minutes) compared 8,232 points over the three corners. All but 18 lay within 5% or 2 ps:
 
 | cell | tables | points | largest error |
 |---|---|---|---|
-| ucml_buf_x1 | delay | 588 | +1.9 ps (+2.9%) |
-| ucml_buf_x1 | slew | 588 | +1.8 ps (+6.5%) |
-| ucml_latch | delay | 1,176 | +2.0 ps (+1.7%) |
-| ucml_latch | slew | 1,176 | +4.2 ps (+2.8%) |
-| ucml_latch | setup | 24 | +1.6 ps (+1.9%) |
-| ucml_latch | hold | 54 | +2.0 ps (-5.3%) |
-| ucml_latch | pulse width | 12 | +5.8 ps (+4.0%) |
-| ucml_mux2 | delay | 1,764 | +2.1 ps (+2.3%) |
-| ucml_mux2 | slew | 1,764 | +9.2 ps (+4.9%) |
+| ucml_buf_x1 | delay | 672 | +1.9 ps (+2.9%) |
+| ucml_buf_x1 | slew | 672 | +1.8 ps (+6.5%) |
+| ucml_latch | delay | 1,344 | +2.0 ps (+1.7%) |
+| ucml_latch | slew | 1,344 | +4.2 ps (+2.8%) |
+| ucml_latch | setup | 54 | +1.6 ps (+1.9%) |
+| ucml_latch | hold | 96 | +4.5 ps (-15.4%), 18 points outside |
+| ucml_latch | pulse width | 18 | +5.8 ps (+4.0%) |
+| ucml_mux2 | delay | 2,016 | +2.1 ps (+2.3%) |
+| ucml_mux2 | slew | 2,016 | +9.2 ps (+4.9%) |
 
-The largest error of each kind is the one that comes nearest its bound, so a figure over 5% is within 2 ps. A positive error means that the table is slower than the cell, which is the safe side for a delay and a setup. The hold error is positive and is on the safe side too, because the table holds the later (less negative) value.
+The largest error of each kind is the one that comes nearest its bound, so a figure over 5% is within 2 ps, except for the hold. A positive error means that the table is slower than the cell, which is the safe side for a delay and a setup. Every hold point outside the bound lies between the D slews of 160 and 320 ps, where the hold bends, and every one is positive, so the table gives a later (less negative) hold than the cell needs, by up to 4.5 ps. A D slew point near 230 ps would close the gap, and is left for the hardened hold of the sizing step, which replaces these tables.
 
 ## Verilog delays
 
