@@ -565,3 +565,20 @@ def test_failed_run_names_the_cell(setup, includes, tmp_path):
     buffer = target(setup, "ucml_buf_x1")
     with pytest.raises(UpsetError, match=f"ucml_buf_x1 at {CORNER}: .*ngspice failed"):
         strikes.strike_batch(runner, buffer, setup.buffer, setup.corners[0], [(BUFFER_CASE, 30.0)], {})
+
+
+# A hold that moves with every reading never lets the data edge settle, and the bench must stop
+def test_calibration_that_never_settles_fails(setup, includes, tmp_path):
+    runner = strikes.Runner(tmp_path, JOBS, includes)
+    latch = target(setup, "ucml_latch")
+    calls = []
+
+    class Wandering:
+        def hold(self, name, rising, data_slew, clock_slew):
+            calls.append(rising)
+            return (-40 if calls.count(rising) % 2 else -20) * PS
+
+    libraries = {corner.name: Wandering() for corner in setup.corners}
+    with pytest.raises(UpsetError, match=f"did not settle within 0.5 ps of the hold in {strikes.CALIBRATION_ROUNDS} rounds"):
+        strikes.calibrations(runner, [latch], setup.buffer, setup.corners, libraries)
+    print(f"{len(calls)} hold readings")

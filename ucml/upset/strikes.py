@@ -51,6 +51,7 @@ RL_VOLTAGE = 0.45
 
 # A data edge at the pins may lie this far from where it was aimed
 DATA_TOLERANCE = 1e-12
+CALIBRATION_ROUNDS = 4
 
 # Strike waveform points after the strike, in seconds
 STRIKE_POINTS = sorted({0.0} | {1.5e-9 * (step / 48) ** 2 for step in range(1, 49)})
@@ -101,6 +102,7 @@ class Calibration:
     clock_slew: float
     hold: float = None
     hold_delay: float = None
+    hold_clock: float = None
 
 
 @dataclass
@@ -340,18 +342,21 @@ def storage_plan(target, buffer, case, calibration):
     stored = state[storage.data]
     opened = 0 if storage.closing_rises else 1
     state[storage.enable] = opened
+    # A data edge near the closing edge loads the enable pins, so the hold runs have their own clock crossing
     if case.data == "hold":
-        aimed, delay = calibration.clock_cross + calibration.hold, calibration.hold_delay
+        clock = calibration.hold_clock
+        aimed, delay = clock + calibration.hold, calibration.hold_delay
     else:
-        aimed, delay = calibration.clock_cross + LATE, calibration.data_delay
+        clock = calibration.clock_cross
+        aimed, delay = clock + LATE, calibration.data_delay
     data_at = aimed - delay
     if data_at - RAMP / 2 < SAMPLE_AT + 10e-12:
         raise UpsetError(f"{case.label()}: the data edge would start {(data_at - RAMP / 2) * 1e12:.1f} ps into "
                          f"the run, before the sample at {SAMPLE_AT * 1e12:.0f} ps")
-    strike = calibration.clock_cross + STRIKE_TIMES[case.time]
+    strike = clock + STRIKE_TIMES[case.time]
     changes = {storage.enable: [(CLOSE_AT, 1 - opened)], storage.data: [(data_at, 1 - stored)]}
     return Plan(buffer, state, changes, strike=strike, stop=strike + STORAGE_AFTER + 10e-12,
-                sample=SAMPLE_AT, judge=strike + STORAGE_AFTER, aim=aimed - calibration.clock_cross)
+                sample=SAMPLE_AT, judge=strike + STORAGE_AFTER, aim=aimed - clock)
 
 
 def calibration_plan(target, buffer, stored, data_at=CLOSE_AT + LATE):
@@ -554,20 +559,36 @@ def calibrations(runner, targets_, buffer, corners, libraries):
                                                         measured.clock_slew)
             found[target.name, corner.name, stored] = measured
 
-    # Time the data edge again at the hold, since the open latch loads its data pins otherwise than the closed one
-    def aimed(target, corner, stored):
-        measured = found[target.name, corner.name, stored]
-        return calibration_plan(target, buffer, stored, measured.clock_cross + measured.hold - measured.data_delay)
-
-    work = [(runner.simulate, (target, corner, [(None, 0.0, aimed(target, corner, stored)) for stored in (1, 0)]))
-            for target, corner in storing]
-    for (target, corner), tables in zip(storing, runner.map(work)):
-        for stored, table in zip((1, 0), tables):
-            measured = found[target.name, corner.name, stored]
-            again = calibrate(table, target, aimed(target, corner, stored))
-            measured.data_slew = again.data_slew
-            measured.hold = libraries[corner.name].hold(target.name, stored == 0, again.data_slew, again.clock_slew)
-            measured.hold_delay = again.data_delay
+    # Time the data edge again at the hold, since the open latch loads its data pins otherwise than the closed one.
+    # The hold follows the data slew, which follows the timing, so aim again until the edge lands where the
+    # hold at its own slew puts it.
+    aims = {key: (measured.clock_cross + measured.hold - measured.data_delay) for key, measured in found.items()}
+    settled = {}
+    for _ in range(CALIBRATION_ROUNDS):
+        pending = [(target, corner) for target, corner in storing
+                   if any((target.name, corner.name, stored) not in settled for stored in (1, 0))]
+        if not pending:
+            break
+        work = [(runner.simulate, (target, corner, [(None, 0.0, calibration_plan(target, buffer, stored,
+                                                                             aims[target.name, corner.name, stored]))
+                                                    for stored in (1, 0)])) for target, corner in pending]
+        for (target, corner), tables in zip(pending, runner.map(work)):
+            for stored, table in zip((1, 0), tables):
+                key = (target.name, corner.name, stored)
+                again = calibrate(table, target, calibration_plan(target, buffer, stored, aims[key]))
+                offset = aims[key] + again.data_delay - again.clock_cross
+                hold = libraries[corner.name].hold(target.name, stored == 0, again.data_slew, again.clock_slew)
+                measured = found[key]
+                measured.data_slew, measured.hold, measured.hold_delay = again.data_slew, hold, again.data_delay
+                measured.hold_clock = again.clock_cross
+                if abs(offset - hold) <= DATA_TOLERANCE / 2:
+                    settled[key] = measured
+                else:
+                    aims[key] = again.clock_cross + hold - again.data_delay
+    if unsettled := [key for key in found if key not in settled]:
+        name, corner, stored = unsettled[0]
+        raise UpsetError(f"{name} at {corner}, stored {stored}: the data edge did not settle within "
+                         f"{DATA_TOLERANCE / 2 * 1e12:.1f} ps of the hold in {CALIBRATION_ROUNDS} rounds")
     return found
 
 

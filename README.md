@@ -102,12 +102,12 @@ The limits of the Liberty mark the edge of the characterised tables, and beyond 
 
 `make design` (`python -m ucml.views.design`) runs all of the above at every corner of `signoff/ucml.toml`, with the Tcl and Yosys scripts and logs written to `build/views/CORNER/` and `build/views/yosys/`. It first requires every input that an arc or a constraint names, and its partner, to have a `max_transition`, and every output with an arc to have a `max_capacitance`. It then requires the ports and directions of every model to equal the pins of its Liberty cell. It fails on any Yosys message, any OpenSTA error or unexpected warning, a negative slack, any violator, a missing report and any line of output it cannot read. `--netlist`, `--top`, `--models`, `--lib` (once for each corner), `--out`, and `--load Y=PF` in place of the load on an output, change its inputs. `tests/test_design.py` runs it on the committed views and on broken copies of them.
 
-It prints these figures:
+At commit 02c92b1, `make design` printed these figures:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | greatest slew against its limit (ns) | least pulse width slack (ns) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.1013 | 0.1806 | 0.3163 of 0.4 at `mux/A1` | 0.0754 at `latch0/CLK` |
-| slow_1p08V_125C | 0.1109 | 0.1754 | 0.3473 of 0.4 at `mux/A1` | 0.0536 at `latch0/CLK` |
-| slowlowres_1p08V_125C | 0.0902 | 0.1826 | 0.2878 of 0.4 at `mux/A1` | 0.0927 at `latch0/CLK` |
+| typ_1p20V_25C | 0.1013 | 0.1686 | 0.3163 of 0.4 at `mux/A1` | 0.0754 at `latch0/CLK` |
+| slow_1p08V_125C | 0.1109 | 0.1547 | 0.3473 of 0.4 at `mux/A1` | 0.0536 at `latch0/CLK` |
+| slowlowres_1p08V_125C | 0.0902 | 0.1775 | 0.2878 of 0.4 at `mux/A1` | 0.0927 at `latch0/CLK` |
 
 The paths from the latches through the mux to `Y` are not timed, because `Y` has no output delay. The mux selects `Q0` on the falling edge of its `S` and `Q1` on the rising edge, so you check by hand, with `report_arrival` on `mux/A0`, `mux/A1` and `mux/S`, that the latch outputs reach the mux before those edges whenever ucml_latch, ucml_mux2 or ucml_buf_x1 changes.
