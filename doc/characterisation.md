@@ -106,12 +106,12 @@ ucml_bias and ucml_tap are in every library with their area, their pins and no t
 
 ## Cost
 
-`make lib` at commit 4c3a78c took 153 s on this machine's 8 cores and 17.4 CPU-minutes (17.2 user and 0.3 system), against the 20 core-minutes that the architecture's CI budget gives characterisation at Release 1.
+`make lib` with the characteriser of commit 0495d6b took 208 s on this machine's 8 cores, which other simulations shared at the time, and 21.1 CPU-minutes (20.7 user and 0.4 system). The wider indices added about a fifth to the 17.4 CPU-minutes of the eight-slew grid.
 
 | corner | ngspice runs | core-minutes |
 |---|---|---|
-| typ_1p20V_25C | 176 | 6.3 |
-| slow_1p08V_125C | 179 | 5.9 |
-| slowlowres_1p08V_125C | 173 | 5.3 |
+| typ_1p20V_25C | 307 | 8.1 |
+| slow_1p08V_125C | 306 | 6.6 |
+| slowlowres_1p08V_125C | 321 | 6.5 |
 
 An ngspice run is one process, which simulates every load and slew of one arc, or one round of a constraint search for both data values. A corner's core-minutes are the sum of the times of its runs, each on one core. The time of a run varies by up to a third on this machine from one build to the next. About 60% of the time goes to the delay tables, counting the latch clock and data arcs, and most of the rest to the constraint searches.

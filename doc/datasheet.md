@@ -59,8 +59,8 @@ Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one
 | held differential, D opposite, least | mV | latch_held | 464 | 506 | 418 |
 | delay D to Q | ps | Liberty | 110 | 123 | 101 |
 | delay CLK to Q | ps | Liberty | 146 | 159 | 138 |
-| setup D to CLK falling | ps | Liberty | 77.1 | 86.7 | 68.5 |
-| hold D to CLK falling | ps | Liberty | -37.9 | -42.9 | -28.6 |
+| setup D to CLK falling | ps | Liberty | 77.1 | 86.7 | 68.4 |
+| hold D to CLK falling | ps | Liberty | -25.5 | -20.6 | -23.1 |
 | least CLK pulse width | ps | Liberty | 156 | 176 | 148 |
 | input capacitance D | fF | Liberty | 28.3 | 28.1 | 26.6 |
 | input capacitance CLK | fF | Liberty | 25.9 | 24.8 | 25.0 |
