@@ -17,7 +17,7 @@ Every layout dimension comes from the kit's rule file, layer file and technology
 
 The project needs the `signoff` tool. `signoff run signoff/ucml.toml` judges the library, and only a last line of SIGNOFF PASS is signed off. Open items are listed in `signoff/pending`. The specification part, `signoff/ucml.limits.toml`, is a locked copy and is never edited here.
 
-The tests also run ngspice, `signoff extract` and one run of the kit's `run_drc.py` (the rule test), so `ngspice`, `signoff` and `klayout` must be on the `PATH`.
+The tests also run ngspice, `signoff extract`, one run of the kit's `run_drc.py` (the rule test), Yosys and OpenSTA, so `ngspice`, `signoff`, `klayout`, `yosys` and `sta` must be on the `PATH`.
 
 `make check` runs the project's own checks on the built cells: ring continuity, pair drain spacing, and the template against the committed LEF. The checks and the rule test are described in `doc/checks.md`, and ucml_tap in `doc/tap.md`.
 
