@@ -557,7 +557,8 @@ open
    entry names. Its cells, checks, faults and rows are listed in
    ``signoff/pending`` until then, and no release is cut while one remains.
 
-R2, R8 and R12 are covered in full. The rest of the coverage waits for the
+Characterisation, the kit comparison with its datasheet, the upset bench and
+the views in a design run in CI today. The rest of the coverage waits for the
 parts below, which follow the architecture (Build order).
 
 .. list-table::
@@ -566,18 +567,14 @@ parts below, which follow the architecture (Build order).
 
    * - Part
      - Brings
-   * - Characterisation
-     - The split of ``make`` into ``make cells`` and ``make lib``, Liberty at
-       the three corners, Verilog delays, the static power test
-   * - Kit comparison and datasheet
-     - The ``kit`` bench with its rows and rate judge, toggle rates, power,
-       the generated datasheet and its comparison in CI
+   * - Hardened hold and latch sizing
+     - The hardened hold with its bench and the ``latch_hold_margin`` row,
+       the sizing study, and the cure of ``upset_storage``
    * - Later cells
      - ucml_buf_x2, ucml_buf_x4, ucml_dff, ucml_xor2, ucml_and2 and ucml_end
-       with their benches
-   * - Upset study
-     - CI strikes at 30 fC, the storage and fraction rows, ``make upset-study``
-   * - Release 1 abutment slice
-     - Slice LVS of abutted cells
+       with their benches, and the ``dff`` toggle bench
+   * - Release 1 slice
+     - ``ucml_ser2`` placed, routed and merged, its LVS, the ``ser2`` bench,
+       the one-cell bias-track fault and the metal connectivity check
    * - 4:1 serializer slice
      - The slice bench with its error and farthest-stage rows
