@@ -44,31 +44,38 @@ def spiceinit():
     return "\n".join(lines) + "\n"
 
 
-# Run one deck in its folder and read back every table that it wrote
-def run(folder, deck, tables):
-    global RUNS
-    RUNS += 1
+# Run one deck in its folder after removing the files that it is to write; keep and return its log
+def execute(folder, deck, unlink=()):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    for name in tables:
+    for name in ("run.log", *unlink):
         (folder / name).unlink(missing_ok=True)
     (folder / ".spiceinit").write_text(spiceinit())
     (folder / "run.sp").write_text(deck)
     try:
         done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True,
-                              text=True, timeout=RUN_LIMIT_S)
+                              text=True, stdin=subprocess.DEVNULL, timeout=RUN_LIMIT_S)
     except FileNotFoundError:
         raise CharacteriseError("ngspice is not on PATH") from None
     except subprocess.TimeoutExpired:
         raise CharacteriseError(f"{folder}/run.sp: ngspice ran past {RUN_LIMIT_S} s") from None
-    (folder / "run.log").write_text(done.stdout + done.stderr)
-    failed = [line for line in (done.stdout + done.stderr).splitlines()
+    log = done.stdout + done.stderr
+    (folder / "run.log").write_text(log)
+    failed = [line for line in log.splitlines()
               if ("error" in line.lower() and "no error" not in line.lower())
               or line.lower().startswith("warning")]
     if done.returncode != 0 or failed:
         reason = failed[0] if failed else f"exit {done.returncode}"
         raise CharacteriseError(f"{folder}/run.sp: ngspice failed ({reason.strip()})")
-    return [read_table(folder / name) for name in tables]
+    return log
+
+
+# Run one deck in its folder and read back every table that it wrote
+def run(folder, deck, tables):
+    global RUNS
+    RUNS += 1
+    execute(folder, deck, unlink=tables)
+    return [read_table(Path(folder) / name) for name in tables]
 
 
 # Read a wrdata table with its vector names on the first line

@@ -1,7 +1,6 @@
 # Strike runs on the extracted cells
 import itertools
 import math
-import os
 import queue
 import resource
 import threading
@@ -12,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from ..characterise import CharacteriseError, logic_cells
+from ..characterise import CharacteriseError, logic_cells, usable_cores
 from ..characterise import spice
 from ..characterise.waves import crossing, integral, value_at
 from . import (COMBINATIONAL_AFTER, STORAGE_AFTER, Bisection, check_delivered, static_upset, stated_swing,
@@ -636,10 +635,6 @@ def bisect_all(runner, targets_, buffer, corners, all_cases, found, report=print
             searches[case].record(outcome.upset)
             outcomes[case].append(outcome)
     return {case: search.result for case, search in searches.items()}, outcomes
-
-
-def usable_cores():
-    return len(os.sched_getaffinity(0))
 
 
 def case_list(targets_, corners):

@@ -2,11 +2,9 @@
 import argparse
 import itertools
 import math
-import os
 import re
 import resource
 import shutil
-import subprocess
 import sys
 import threading
 import time
@@ -14,7 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterise import CONFIG, SUPPLIES, Cell, CharacteriseError, corners, libread, logic_cells, read_config, spice
+from ..characterise import (CONFIG, SUPPLIES, Cell, CharacteriseError, corners, libread, logic_cells, read_config, spice,
+                            usable_cores)
 from ..characterise.bench import EXTRACTED, netlists
 
 RUNS = Path("build/capacitance")
@@ -489,22 +488,15 @@ def static_results(pins, values):
 def ngspice(folder, deck):
     if shutil.which("ngspice") is None:
         raise CapacitanceError("ngspice is not on PATH")
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "run.log").unlink(missing_ok=True)
-    (folder / ".spiceinit").write_text(spice.spiceinit())
-    (folder / "run.sp").write_text(deck)
-    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
-    (folder / "run.log").write_text(log)
-    where = folder / "run.log"
+    where = Path(folder) / "run.log"
+    try:
+        log = spice.execute(folder, deck)
+    except CharacteriseError as error:
+        log = where.read_text() if where.is_file() else ""
+        if not re.search(r"condition met: stop\s+after", log):
+            raise CapacitanceError(f"{error} ({where})") from None
     if re.search(r"condition met: stop\s+after", log):
         raise CapacitanceError(f"a transient took more than {POINT_LIMIT} time points ({where})")
-    failed = [line.strip() for line in log.splitlines()
-              if ("error" in line.lower() and "no error" not in line.lower()) or line.lower().startswith("warning")]
-    if done.returncode != 0 or failed:
-        raise CapacitanceError(f"ngspice failed: {failed[0] if failed else f'exit {done.returncode}'} ({where})")
     return log
 
 
@@ -691,7 +683,7 @@ def check(paths, config_path=CONFIG, extracted=EXTRACTED, folder=RUNS, jobs=None
             print(f"note: {library.path} holds no {', '.join(absent)}")
 
     # Run each cell and corner as one ngspice process, one run folder a worker
-    workers = max(1, min(jobs or len(os.sched_getaffinity(0)), len(work) or 1))
+    workers = max(1, min(jobs or usable_cores(), len(work) or 1))
     print(f"capacitance: {len(work)} ngspice processes, {sum(job.runs for job in work)} runs, on {workers} workers",
           flush=True)
     folders = [str(Path(folder).resolve() / f"worker{number}") for number in range(workers)]
@@ -752,7 +744,7 @@ def main(argv=None):
     parser.add_argument("--config", default=str(CONFIG))
     parser.add_argument("--extracted", default=str(EXTRACTED))
     parser.add_argument("--runs", default=str(RUNS))
-    parser.add_argument("--jobs", type=int, default=len(os.sched_getaffinity(0)))
+    parser.add_argument("--jobs", type=int, default=usable_cores())
     args = parser.parse_args(argv)
     return check(args.libraries, args.config, args.extracted, args.runs, args.jobs)
 
