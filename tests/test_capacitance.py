@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from ucml.characterise import corners, logic_cells, read_config
+from ucml.characterise import corners, logic_cells, plain_cells, read_config
 from ucml.views import capacitance as check
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -172,7 +172,7 @@ def test_every_deck_limits_its_points(config):
     cell = logic_cells(config)["ucml_buf_x1"]
     corner = corners(config)["typ_1p20V_25C"]
     runs = check.combinational_runs(cell, {"Y": check.parse_function("A", cell.inputs)})
-    bias = check.config_cell(config, "ucml_bias")
+    bias = plain_cells(config)["ucml_bias"]
     for deck, _ in (check.logic_deck(cell, corner, [], runs), check.static_deck(bias, corner, [], ["IREF"])):
         control = deck.split(".control", 1)[1]
         assert control.index(f"stop after {check.POINT_LIMIT}") < control.index("tran ")

@@ -568,13 +568,15 @@ def calibrations(runner, targets_, buffer, corners, libraries):
                    if any((target.name, corner.name, stored) not in settled for stored in (1, 0))]
         if not pending:
             break
-        work = [(runner.simulate, (target, corner, [(None, 0.0, calibration_plan(target, buffer, stored,
-                                                                             aims[target.name, corner.name, stored]))
+        plans = {(target.name, corner.name, stored): calibration_plan(target, buffer, stored,
+                                                                      aims[target.name, corner.name, stored])
+                 for target, corner in pending for stored in (1, 0)}
+        work = [(runner.simulate, (target, corner, [(None, 0.0, plans[target.name, corner.name, stored])
                                                     for stored in (1, 0)])) for target, corner in pending]
         for (target, corner), tables in zip(pending, runner.map(work)):
             for stored, table in zip((1, 0), tables):
                 key = (target.name, corner.name, stored)
-                again = calibrate(table, target, calibration_plan(target, buffer, stored, aims[key]))
+                again = calibrate(table, target, plans[key])
                 offset = aims[key] + again.data_delay - again.clock_cross
                 hold = libraries[corner.name].hold(target.name, stored == 0, again.data_slew, again.clock_slew)
                 measured = found[key]

@@ -12,8 +12,8 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from ..characterise import (CONFIG, SUPPLIES, Cell, CharacteriseError, corners, libread, logic_cells, read_config, spice,
-                            usable_cores)
+from ..characterise import (CONFIG, SUPPLIES, CharacteriseError, corners, libread, logic_cells, plain_cells, read_config,
+                            spice, usable_cores)
 from ..characterise.bench import EXTRACTED, netlists
 
 RUNS = Path("build/capacitance")
@@ -511,26 +511,19 @@ class Job:
     runs: int
 
 
-# Describe a cell without logic from its entry in the configuration
-def config_cell(config, name):
-    for entry in config.get("cell", []):
-        if entry.get("name") == name:
-            return Cell(name, entry["ports"].split(), [], [], entry.get("fixture", ""))
-    return None
-
-
 # Plan one ngspice process for each cell of a library, refusing every input that has no method
 def plan(library, config, extracted, notes):
-    logic = logic_cells(config)
+    logic, plain = logic_cells(config), plain_cells(config)
     jobs = []
     for cell in library.cells.values():
         where = f"{cell.name} in {library.path}"
         if cell.name in logic:
             jobs.append(_logic_job(library, cell, logic[cell.name], extracted, notes))
             continue
-        described = config_cell(config, cell.name)
+        described = plain.get(cell.name)
         if described is None:
-            raise CapacitanceError(f"{where}: no cell of that name in the signoff configuration")
+            raise CapacitanceError(f"{where}: no cell of that name among the logic cells and the cells with a bench "
+                                   "in the signoff configuration")
         unknown = [pin for pin in cell.inputs if (cell.name, pin) not in HELD]
         if unknown:
             raise CapacitanceError(f"{where}: no method for the capacitance of input {', '.join(unknown)}")

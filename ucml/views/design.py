@@ -7,10 +7,9 @@ import shutil
 import subprocess
 import sys
 import time
-import tomllib
 from pathlib import Path
 
-from ..characterise import CharacteriseError
+from ..characterise import CharacteriseError, read_config
 from ..characterise.libread import read, table
 
 CONFIG = Path("signoff/ucml.toml")
@@ -56,14 +55,15 @@ def say(text):
 # Liberty files of the signoff corners
 def corner_libraries(config=CONFIG):
     path = Path(config)
-    if not path.is_file():
-        raise DesignError(f"{path}: no such configuration")
-    with path.open("rb") as handle:
-        corners = tomllib.load(handle).get("corner", [])
-    if not corners:
-        raise DesignError(f"{path}: no corners")
+    try:
+        merged = read_config(path)
+    except CharacteriseError as error:
+        raise DesignError(str(error)) from None
     root = path.resolve().parent.parent
-    return [root / name for corner in corners for name in corner.get("lib", [])]
+    found = [root / name for corner in merged.get("corner", []) for name in corner.get("lib", [])]
+    if not found:
+        raise DesignError(f"{path}: no corner names a Liberty file")
+    return found
 
 
 def library(path):
@@ -205,16 +205,11 @@ def run(command, folder, log, timeout):
     return done.returncode, done.stdout.splitlines()
 
 
-def sta_version(sta, timeout):
-    try:
-        done = subprocess.run([sta, "-version"], stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True,
-                              timeout=timeout)
-    except subprocess.TimeoutExpired:
-        raise DesignError(f"{sta} -version took longer than {timeout} s") from None
-    except OSError as error:
-        raise DesignError(f"{sta} does not run: {error}") from None
-    version = done.stdout.strip()
-    if done.returncode != 0 or version != STA_VERSION:
+def sta_version(sta, out, timeout):
+    out.mkdir(parents=True, exist_ok=True)
+    code, lines = run([sta, "-version"], out, "sta_version.log", timeout)
+    version = "\n".join(lines).strip()
+    if code != 0 or version != STA_VERSION:
         raise DesignError(f"{sta} -version gives {version!r}, and the report reader is written for OpenSTA {STA_VERSION}")
     return version
 
@@ -518,7 +513,7 @@ def design(args):
     loads = parse_loads(args.load)
     out = Path(args.out).resolve()
     yosys, sta = tool(args.yosys), tool(args.sta)
-    say(f"OpenSTA {sta_version(sta, args.timeout)}, {netlist} with {len(models)} models from {args.models}")
+    say(f"OpenSTA {sta_version(sta, out, args.timeout)}, {netlist} with {len(models)} models from {args.models}")
 
     # Read the libraries and check their units and limits
     libraries = {}
