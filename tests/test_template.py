@@ -112,11 +112,12 @@ def test_floorplan_width_is_the_drawn_width(rules, name):
     assert CELLS[name](rules).region("prBoundary").bbox().width() == width
 
 
-def test_latch_clock_pair_too_narrow_for_its_drain_route(rules, monkeypatch):
+# A clock pair narrower than its upper pairs leaves no shared track, so the lower drain jogs out to one
+def test_latch_clock_pair_narrower_than_its_upper_pairs_draws(rules, monkeypatch):
     narrow = dict(sizing.SIZES["ucml_latch"], clock={"fingers": 4, "finger_width": 2500, "length": 130})
     monkeypatch.setitem(sizing.SIZES, "ucml_latch", narrow)
-    with pytest.raises(ValueError, match="no free track"):
-        CELLS["ucml_latch"](rules)
+    canvas = CELLS["ucml_latch"](rules)
+    assert not canvas.region("prBoundary").is_empty()
 
 
 def test_latch_jumper_needs_room_below_the_loads(rules, monkeypatch):

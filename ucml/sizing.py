@@ -35,8 +35,9 @@ PLANNED = {}
 PAIRS = ("pair", "clock", "select", "data", "hold")
 
 
-# Largest value of a part over every drawn and planned cell that has it
+# Largest value of a part over every drawn and planned cell that has it, the right half of an unequal pair included
 def largest(parts, key):
     parts = (parts,) if isinstance(parts, str) else parts
     sizes = list(SIZES.values()) + list(PLANNED.values())
-    return max(size[part][key] for size in sizes for part in parts if part in size)
+    return max(max(size[part][key], size[part].get("right", {}).get(key, 0))
+               for size in sizes for part in parts if part in size)

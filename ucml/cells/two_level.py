@@ -1,13 +1,29 @@
 # Two-level stages
 from ..draw import Canvas, Mos, Rppd, mos_span, pad_rise, pad_size, via_pad
+from ..sizing import PAIRS, largest
 from ..template import Template, vertical
 from .common import tail, tail_span
 
 
+# Fingers and finger width of each half, the right one from its own entry when the size has one
+def half_sizes(size):
+    left = (size["fingers"], size["finger_width"])
+    right = size.get("right")
+    if right is None:
+        return [left, left]
+    if set(right) != {"fingers", "finger_width"}:
+        raise ValueError(f"right half {right} must give exactly fingers and finger_width; the length is the pair's")
+    return [left, (right["fingers"], right["finger_width"])]
+
+
+def half_spans(rules, size):
+    return [mos_span(rules, fingers, size["length"]) for fingers, _ in half_sizes(size)]
+
+
 # Outer width of the ring round a pair
 def pair_ring(template, size):
-    half = mos_span(template.rules, size["fingers"], size["length"])
-    return 2 * half + template.pair_gap(size["length"]) + 2 * (template.inner_side + template.ring_width)
+    spans = half_spans(template.rules, size)
+    return sum(spans) + template.pair_gap(size["length"]) + 2 * (template.inner_side + template.ring_width)
 
 
 # Cell width and ring extents shared by every band
@@ -24,24 +40,33 @@ def plan(template, size, parts):
 class Pair:
     """Two halves centred in a ring, sources joined on Metal2, a drain bar on each half."""
 
-    def __init__(self, template, canvas, left, right, y, size):
+    def __init__(self, template, canvas, left, right, y, size, label):
         rules = template.rules
         frame = template.inner_side + template.ring_width
-        half_span = mos_span(rules, size["fingers"], size["length"])
+        spans = half_spans(rules, size)
         gap = template.pair_gap(size["length"])
-        start = rules.snap_down(left + frame + (right - left - 2 * frame - 2 * half_span - gap) // 2)
-        self.halves = [Mos(canvas, start + k * (half_span + gap), y, size["fingers"], size["finger_width"], size["length"])
-                       for k in range(2)]
-        sources = self.halves[0].sources() + self.halves[1].sources()
-        self.source_bar = self.halves[0].bar(sources, self.halves[0].bottom_bar_y())
-        self.drain_bars = [half.bar(half.drains(), half.top_bar_y()) for half in self.halves]
+        x = rules.snap_down(left + frame + (right - left - 2 * frame - sum(spans) - gap) // 2)
+        self.halves = []
+        for (fingers, finger_width), span in zip(half_sizes(size), spans):
+            self.halves.append(Mos(canvas, x, y, fingers, finger_width, size["length"]))
+            x += span + gap
+
+        # Swap the stripes of an odd left half, whose last stripe would be a drain next to the gap
+        roles = [(half.sources(), half.drains()) for half in self.halves]
+        if self.halves[0].fingers % 2:
+            roles[0] = roles[0][::-1]
+        self.source_bar = self.halves[0].bar(roles[0][0] + roles[1][0], self.halves[0].bottom_bar_y())
+        self.drain_bars = [half.bar(drains, half.top_bar_y()) for half, (_, drains) in zip(self.halves, roles)]
         self.template = template
+        self.size, self.label = size, label
 
     # Track of each half's gate via, next to the pair's centre
     def gate_track(self, k):
         half = self.halves[k]
         pad = pad_size(self.template.rules)
         choices = self.template.tracks(half.gate_bar.left + pad // 2, half.gate_bar.right - pad // 2)
+        if not choices:
+            raise ValueError(f"{self.label} half {k} ({_half_text(self.size, k)}) has no track for its gate via")
         return choices[-1] if k == 0 else choices[0]
 
     def gate_y(self, k):
@@ -53,6 +78,8 @@ class Pair:
         bar = self.drain_bars[k]
         pad = pad_size(self.template.rules)
         choices = self.template.tracks(bar.left + pad // 2, bar.right - pad // 2)
+        if not choices:
+            raise ValueError(f"{self.label} half {k} ({_half_text(self.size, k)}) has no track for its drain column")
         return choices[0] if k == 0 else choices[-1]
 
 
@@ -76,14 +103,19 @@ def draw(rules, layout, name, size, parts, lower_pins, upper_pins, outputs):
     template.ring(canvas, ring_left, ring_right, template.tail_ring)
 
     # Lower pair, centred, and the two upper pairs at the ring ends
-    lower = Pair(template, canvas, ring_left, ring_right, template.lower_y, lower_size)
+    lower = Pair(template, canvas, ring_left, ring_right, template.lower_y, lower_size, f"{name}: {parts[0]}")
     template.ring(canvas, ring_left, ring_right, template.lower_ring)
     left_ring = ring_left + pair_ring(template, left_size)
     right_ring = ring_right - pair_ring(template, right_size)
-    upper = [Pair(template, canvas, ring_left, left_ring, template.upper_y, left_size),
-             Pair(template, canvas, right_ring, ring_right, template.upper_y, right_size)]
+    upper = [Pair(template, canvas, ring_left, left_ring, template.upper_y, left_size, f"{name}: {parts[1]}"),
+             Pair(template, canvas, right_ring, ring_right, template.upper_y, right_size, f"{name}: {parts[2]}")]
     template.ring(canvas, ring_left, left_ring, template.upper_ring)
     template.ring(canvas, right_ring, ring_right, template.upper_ring)
+
+    # Keep every half inside its band
+    for pair, part, band in ((lower, parts[0], template.lower_ring), (upper[0], parts[1], template.upper_ring),
+                             (upper[1], parts[2], template.upper_ring)):
+        _check_band(template, pair, band, name, part, size[part])
 
     # Tail drain up to the lower common source
     bar = lower.source_bar
@@ -98,9 +130,10 @@ def draw(rules, layout, name, size, parts, lower_pins, upper_pins, outputs):
                                  min(drain_bar.right, source_bar.right) - half_pad)
         gate = lower.gate_track(k)
         shared = [x for x in shared if abs(x - gate) > template.site_width]
-        if not shared:
-            raise ValueError(f"{name}: lower drain {k} has no free track up to its upper pair")
-        x = max(shared, key=lambda x: abs(x - gate))
+        if shared:
+            x = max(shared, key=lambda x: abs(x - gate))
+        else:
+            x = _drain_jog(template, canvas, lower, k, source_bar, name, parts, size)
         vertical(canvas, x, drain_bar.center().y, source_bar.center().y, wire)
 
     # Gate pins of the lower pair
@@ -145,6 +178,44 @@ def draw(rules, layout, name, size, parts, lower_pins, upper_pins, outputs):
 
     template.frame(canvas, width, template.upper_ring[1])
     return canvas
+
+
+# Size of a half as text, for messages
+def _half_text(size, k):
+    fingers, finger_width = half_sizes(size)[k]
+    return f"{fingers} x {finger_width} nm"
+
+
+# Drain bar of a lower half stretched along its row to a track under the upper common source
+def _drain_jog(template, canvas, lower, k, source_bar, name, parts, size):
+    # Take only tracks outside the gate via, because the drain row holds no other Metal2 there
+    half_pad = pad_size(template.rules) // 2
+    drain_bar, gate = lower.drain_bars[k], lower.gate_track(k)
+    outward = -1 if k == 0 else 1
+    tracks = [x for x in template.tracks(source_bar.left + half_pad, source_bar.right - half_pad)
+              if (x - gate) * outward > template.site_width]
+    if not tracks:
+        lower_part, upper_part = parts[0], parts[1 + k]
+        raise ValueError(
+            f"{name}: lower drain {k} has no free track up to its upper pair. The common source of the "
+            f"{upper_part} pair ({_half_text(size[upper_part], 0)} and {_half_text(size[upper_part], 1)}) runs "
+            f"from {source_bar.left} to {source_bar.right} nm and holds no track more than one site outward of "
+            f"the gate via at {gate} nm of {lower_part} half {k} ({_half_text(size[lower_part], k)})")
+    x = min(tracks, key=lambda x: max(drain_bar.left - x, x - drain_bar.right, 0))
+    canvas.box("Metal2", min(drain_bar.left, x - half_pad), drain_bar.bottom,
+               max(drain_bar.right, x + half_pad), drain_bar.top)
+    return x
+
+
+# Every half below the top of its ring, less the ring and its inner clearance
+def _check_band(template, pair, band, name, part, size):
+    limit = band[1] - template.ring_width - template.inner_top_m1
+    for k, half in enumerate(pair.halves):
+        if half.top > limit:
+            raise ValueError(
+                f"{name}: the {part} half {k} ({_half_text(size, k)}, L = {size['length']} nm) reaches "
+                f"{half.top - limit} nm above its band, which holds pair fingers up to "
+                f"{largest(PAIRS, 'finger_width')} nm wide and {largest(PAIRS, 'length')} nm long")
 
 
 # Gate via and a Metal2 stub as the pin

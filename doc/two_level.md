@@ -28,6 +28,18 @@ The lower pair's drains rise on Metal2 to the common sources of the upper pairs.
 
 Each pair and each tail sits in its own closed ptap1 ring, and the VSS straps at both cell edges tie every ring to the rail. The two halves of every pair are drawn the template's pair gap apart, which keeps their drain diffusions at least the hardened 1.5 um apart. The measured check of that distance comes with the spacing check and is still listed in `signoff/pending`.
 
+### Pairs with unequal halves
+
+A pair size gives `fingers`, `finger_width` and `length` for both halves. To size the right half apart (the `CLK_N` half of the latch's clock pair, the hold side), add `"right": {"fingers": N, "finger_width": W}` to the pair. The key takes these two entries only, because the length is the pair's. The ring, the centring of the pair in it, the tracks of the gate vias and drain columns, and the cell width then follow the span of each half, so a clock pair can have 6 x 2.5 um on `CLK` and 8 x 2.5 um on `CLK_N`. A pair without the key is drawn as before.
+
+A half with an odd number of fingers ends in a drain on one side. The left half of such a pair is drawn with its source and drain stripes exchanged, so that both halves face the pair gap with a source and the drains stay the hardened 1.5 um apart.
+
+A half must fit its band, which holds fingers up to the widest and longest pair of the drawn cells (3.0 um at L = 0.13 um). A half of two fingers can fall between the Metal2 tracks. In that case its single drain stripe has no track for a column, or its gate strap has none for the via, and the generator stops. Each of these limits is reported with the part, the half and its size.
+
+### Lower drain jog
+
+Each lower drain rises on one Metal2 column to the common source of its upper pair, on a track that both the drain bar and the common source cover and that lies at least two sites from the lower gate via. The lower pair is centred in the cell, while each upper pair sits at its end of the upper band. When the upper pairs differ in width, one lower half can therefore reach mostly past the inner end of the narrower upper pair, whose common source then covers no such track. This happens, for example, in a latch with a 4 x 2.5 um data pair and an 8 x 2.5 um hold pair over the 6 x 2.5 um clock pair, or with a 4 x 2.5 um clock pair under the drawn data and hold pairs. The lower drain bar is then extended outward on Metal2 along its row to the nearest track under the common source, and the column rises from there. Outside the gate via the drain row carries no other Metal2, so the jog needs no clearance of its own. The drawn latch and mux2 need no jog. If the common source holds no track outside the gate via, the generator stops and prints the sizes of both pairs and the span of the common source.
+
 ## Sign-off
 
 Both cells pass drc, lvs, pex, lef, original, rebuilt and logic at all three corners in `signoff run signoff/ucml.toml`. `logic` drives the inputs at `vdd - level_low` and `vdd - level_high` with `legal` tying each input to its partner, feeds `VBN` from a ucml_bias with 50 uA into `IREF`, and checks the outputs against the Verilog model: 48 steps of the latch and 96 of the mux2 agree at each corner.
