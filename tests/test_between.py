@@ -42,6 +42,9 @@ def test_tasks_move_to_the_middles(cells, typical):
             if task.kind in ("arc", "clock", "data"):
                 assert task.args[-1] == between.middles(SLEWS)
                 assert task.loads == between.middles(LOADS)
+            elif task.kind == "hardened":
+                slews = between.middles(CONSTRAINT_SLEWS["hold"])
+                assert task.args[0] == slews and task.args[1] in slews
             else:
                 assert all(slews == between.middles(CONSTRAINT_SLEWS[task.kind]) for slews in task.args)
         assert not any(task.kind == "states" for task in tasks)

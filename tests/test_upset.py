@@ -213,7 +213,7 @@ def test_strike_current_integrates_to_the_charge():
 # The deck's points sample the double exponential, so their area must still match it
 def test_strike_points_deliver_the_charge():
     charge, at, duration = 30 * FC, strikes.STRIKE_AT, 1.01e-9
-    points = strikes._strike_points(charge, at)
+    points = strikes.strike_points(charge, at)
     times = np.linspace(at, at + duration, 100001)
     current = np.interp(times, [point[0] for point in points], [point[1] for point in points])
     delivered = np.trapezoid(current, times)
@@ -483,13 +483,15 @@ def includes(setup, netlists, tmp_path_factory):
     return {CORNER: [header, *netlists]}
 
 
-# Hold-time upset on Q first, so that the later runs of the batch start after an upset
+# Hold-time strike on Q first, with a charge well past what the hardened hold is stated for, so that the later runs
+# of the batch start after an upset
 LATCH_CASES = [
     case("ucml_latch", "Q", {"D": 1}, "t20p", "hold"),
     case("ucml_latch", "Q", {"D": 1}, "t20p", "late"),
     case("ucml_latch", "Q_N", {"D": 0}, "t500p", "hold"),
     case("ucml_latch", "tail", {"D": 1}, "t20p", "late"),
 ]
+LATCH_CHARGES = [200.0, 30.0, 30.0, 30.0]
 
 
 @pytest.fixture(scope="module")
@@ -499,10 +501,10 @@ def latch_runs(setup, includes, tmp_path_factory):
     found = strikes.calibrations(runner, [latch], setup.buffer, setup.corners, setup.libraries)
     corner = setup.corners[0]
     processes = runner.processes
-    batched = strikes.strike_batch(runner, latch, setup.buffer, corner, [(item, 30.0) for item in LATCH_CASES], found)
+    batch = list(zip(LATCH_CASES, LATCH_CHARGES))
+    batched = strikes.strike_batch(runner, latch, setup.buffer, corner, batch, found)
     processes = runner.processes - processes
-    work = [(strikes.strike_batch, (runner, latch, setup.buffer, corner, [(item, 30.0)], found))
-            for item in LATCH_CASES]
+    work = [(strikes.strike_batch, (runner, latch, setup.buffer, corner, [item], found)) for item in batch]
     alone = [outcome for outcomes in runner.map(work) for outcome in outcomes]
     return found, batched, alone, processes
 

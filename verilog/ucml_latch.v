@@ -17,7 +17,7 @@ module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N, VBN);
     (posedge CLK => (Q : D)) = (124, 146);
     (D => Q_N) = (109, 93);
     (posedge CLK => (Q_N : D)) = (124, 146);
-    $setuphold(negedge CLK, D, 77, -26);
+    $setuphold(negedge CLK, D, 77, 28);
     // least CLK pulse width 156 ps, in the Liberty only
   endspecify
 endmodule

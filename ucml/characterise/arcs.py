@@ -2,9 +2,9 @@
 import itertools
 from dataclasses import dataclass
 
-from . import CharacteriseError, spice
-from .bench import (SLEW_SHARE, START, Drive, Window, charges, excursion, netlists, operating, reach, responses, simulate,
-                    stored)
+from . import CharacteriseError, hardened, spice
+from .bench import (EXTRACTED, SLEW_SHARE, START, Drive, Window, charges, excursion, netlists, operating, reach,
+                    responses, simulate, stored)
 
 # Index of every delay table: input slew (20-80%) and output load, in s and F
 SLEWS = (10e-12, 25e-12, 45e-12, 70e-12, 100e-12, 140e-12, 200e-12, 280e-12, 400e-12)
@@ -19,6 +19,8 @@ HOLD_MOVE = 0.45
 # The top points reach the slews of a latch or mux output that drives a latch in a slice.
 CONSTRAINT_SLEWS = {"setup": (10e-12, 60e-12, 160e-12, 320e-12), "hold": (10e-12, 30e-12, 70e-12, 160e-12, 320e-12),
                     "pulse": (10e-12, 60e-12, 160e-12, 320e-12)}
+# Clock slews at which the hardened hold is measured, at every data slew of the hold index
+HARDENED_CLOCK_SLEWS = (10e-12, 70e-12, 320e-12)
 RESOLUTION = 1e-12
 LIMIT = 1e-9
 JUDGE_AFTER = 0.4e-9
@@ -179,7 +181,7 @@ class Combinational:
 
     # Run one rising and one falling edge of an input for each load, each from its own operating point
     @staticmethod
-    def edges(folder, cell, corner, state, pin, slews, loads):
+    def edges(folder, cell, corner, state, pin, slews, loads, extracted=EXTRACTED):
         runs = []
         for slew in slews:
             for load in loads:
@@ -187,7 +189,7 @@ class Combinational:
                     drives = {name: Drive(value) for name, value in state.items()}
                     drives[pin] = Drive(initial, [START], slew)
                     runs.append((drives, load, START + reach(slew, load, 2.5)))
-        return simulate(folder, cell, corner, runs), runs
+        return simulate(folder, cell, corner, runs, extracted), runs
 
     # Read the supply at the operating point of every input vector
     def states(self, cell, corner, folder):
@@ -201,9 +203,10 @@ class Combinational:
 class Latch:
     """A level-sensitive latch: the output follows data while enable is 1 and holds while it is 0."""
 
-    def __init__(self, data, enable):
+    def __init__(self, data, enable, extracted=EXTRACTED):
         self.data = data
         self.enable = enable
+        self.extracted = extracted
 
     def tasks(self, cell, corner):
         found = []
@@ -212,6 +215,8 @@ class Latch:
         for kind in ("setup", "hold"):
             found.append(Task(cell.name, corner.name, kind, (CONSTRAINT_SLEWS[kind], CONSTRAINT_SLEWS[kind])))
         found.append(Task(cell.name, corner.name, "pulse", (CONSTRAINT_SLEWS["pulse"],)))
+        for clock_slew in HARDENED_CLOCK_SLEWS:
+            found.append(Task(cell.name, corner.name, "hardened", (CONSTRAINT_SLEWS["hold"], clock_slew)))
         found.append(Task(cell.name, corner.name, "states", ()))
         return found
 
@@ -222,6 +227,10 @@ class Latch:
             return self.clock(cell, corner, folder, task.args[0], task.loads)
         if task.kind == "data":
             return self.transparent(cell, corner, folder, task.args[0], task.loads)
+        if task.kind == "hardened":
+            data_slews, clock_slew = task.args
+            points = [(data_slew, clock_slew) for data_slew in data_slews]
+            return {"values": hardened.measure(self, cell, corner, folder, points)}
         return self.constraint(task, cell, corner, folder)
 
     # Store 1, close, take 0 at the next rising clock, then 1 again; D moves only while the latch holds
@@ -236,7 +245,7 @@ class Latch:
                 drives = {self.enable: Drive(1, clock_edges, slew), self.data: Drive(1, data_edges, DATA_SLEW)}
                 runs.append((drives, load, clock_edges[-1] + reach(slew, load)))
         steady = {self.enable: Drive(1), self.data: Drive(0)}
-        tables = simulate(folder, cell, corner, runs + [(steady, loads[0], QUIET)])
+        tables = simulate(folder, cell, corner, runs + [(steady, loads[0], QUIET)], self.extracted)
         low = operating(tables[-1], cell, 0.0)
         found = []
         for (drives, load, stop), table in zip(runs, tables):
@@ -268,12 +277,13 @@ class Latch:
                 drives = {self.enable: Drive(1, [START]), self.data: Drive(stored_value, edges)}
                 runs.append((drives, LOADS[0], stop))
                 marks.append(({self.enable: 0, self.data: data, cell.outputs[0]: stored_value}, stop - 1e-12))
-        tables = simulate(folder, cell, corner, runs)
+        tables = simulate(folder, cell, corner, runs, self.extracted)
         return {"states": [{"state": state, "current": operating(table, cell, at)["current"]}
                            for (state, at), table in zip(marks, tables)]}
 
     def transparent(self, cell, corner, folder, slews, loads):
-        tables, runs = Combinational.edges(folder, cell, corner, {self.enable: 1}, self.data, slews, loads)
+        tables, runs = Combinational.edges(folder, cell, corner, {self.enable: 1}, self.data, slews, loads,
+                                           self.extracted)
         return Combinational.measure(f"{cell.name} data", cell, corner, self.data, tables, runs)
 
     # Search each grid point in turn for both data values together, each from its last result
@@ -340,7 +350,8 @@ class Latch:
             plans = [self.plan(kind, value, data_slew, clock_slew, offset)
                      for (value, offset), verdict in zip(probes, verdicts) if verdict is None]
             if plans:
-                tables = iter(simulate(folder, cell, corner, [(drives, load, stop) for drives, load, stop, _ in plans]))
+                tables = iter(simulate(folder, cell, corner, [(drives, load, stop) for drives, load, stop, _ in plans],
+                                       self.extracted))
                 plans = iter(plans)
                 for index, verdict in enumerate(verdicts):
                     if verdict is None:

@@ -6,6 +6,7 @@ import numpy as np
 
 from . import CharacteriseError
 from . import spice
+from ..upset import strike_current
 from .waves import crossing, edge, integral, value_at
 
 SLEW_SHARE = 0.6
@@ -14,6 +15,8 @@ TMAX = "40p"
 OPTIONS = ".option noinit klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1e-9"
 START = 100e-12
 EXTRACTED = Path("build/extracted")
+# Strike waveform points after its start, closer together where the current rises
+STRIKE_POINTS = sorted({0.0} | {1.5e-9 * (step / 48) ** 2 for step in range(1, 49)})
 
 
 @dataclass
@@ -88,27 +91,44 @@ def _sources(cell, drives):
         yield cell.complement[pin], Drive(drive.initial ^ 1, drive.edges, drive.slew)
 
 
-# Write a deck that runs once for each set of drives, load and stop time, every output loaded alike
-def deck(cell, corner, paths, runs):
+# Write a deck that runs once for each set of drives, load and stop time, every output loaded alike; a run may add a
+# strike (net, time, charge in C) drawn out of one output into ground
+def deck(cell, corner, paths, runs, header=True):
     levels = (corner.low, corner.high)
-    lines = [f"* {cell.name} at {corner.name}", spice.header(corner)]
+    lines = [f"* {cell.name} at {corner.name}"] + ([spice.header(corner)] if header else [])
     lines += [f".include {path}" for path in paths]
     lines += [f"vdd VDD 0 {corner.vdd:g}", "vss VSS 0 0", cell.fixture, OPTIONS]
-    drives, load, stop = runs[0]
+    drives, load, stop = runs[0][:3]
     for pin, drive in _sources(cell, drives):
         lines.append(f"v{pin.lower()} {pin} 0 pwl({_pwl(levels, drive, stop)})")
     lines.append(f"xdut {' '.join(cell.ports)} {cell.name}")
     pins = [pin for true in cell.outputs for pin in (true, cell.complement[true])]
     lines += [f"c{pin.lower()} {pin} 0 {load:.6g}" for pin in pins]
+
+    # Strike sources, each through a meter so that the delivered charge can be read back
+    struck = sorted({run[3][0] for run in runs if len(run) > 3 and run[3]})
+    unknown = [net for net in struck if net not in pins]
+    if unknown:
+        raise CharacteriseError(f"{cell.name}: cannot strike {unknown[0]}, which is not an output")
+    for net in struck:
+        lines += [f"istrike_{net.lower()} {net} strike_{net.lower()} pwl(0 0 1e-9 0)",
+                  f"vstrike_{net.lower()} strike_{net.lower()} 0 0"]
     vectors = ["v(" + pin + ")" for pin in pins] + ["i(vdd)"]
     vectors += [f"i(v{pin.lower()})" for pin, _ in _sources(cell, drives)]
+    vectors += [f"i(vstrike_{net.lower()})" for net in struck]
     lines += [".control", "set wr_singlescale", "set wr_vecnames"]
     tables = []
-    for index, (drives, load, stop) in enumerate(runs):
+    for index, run in enumerate(runs):
+        drives, load, stop = run[:3]
+        strike = run[3] if len(run) > 3 else None
         if index:
             lines += [f"alter @v{pin.lower()}[pwl] = [ {_vector(levels, drive, stop)} ]"
                       for pin, drive in _sources(cell, drives)]
             lines += [f"alter c{pin.lower()} {load:.6g}" for pin in pins]
+        for net in struck:
+            points = strike_points(strike[2], strike[1]) if strike and strike[0] == net else [(0.0, 0.0), (1e-9, 0.0)]
+            lines.append(f"alter @istrike_{net.lower()}[pwl] = [ "
+                         + " ".join(f"{time * 1e12:.4f}e-12 {value:.6g}" for time, value in points) + " ]")
         lines += [f"tran {TSTEP} {stop * 1e12:.4f}p 0 {TMAX}", f"wrdata run{index}.txt {' '.join(vectors)}",
                   "destroy all"]
         tables.append(f"run{index}.txt")
@@ -116,8 +136,17 @@ def deck(cell, corner, paths, runs):
     return "\n".join(lines), tables
 
 
-def simulate(folder, cell, corner, runs, extracted=EXTRACTED):
-    text, tables = deck(cell, corner, netlists(cell, extracted), runs)
+# Points of the double-exponential strike current from its start on, in s and A
+def strike_points(charge, at):
+    return [(0.0, 0.0), (at, 0.0)] + [(at + since, strike_current(charge, since)) for since in STRIKE_POINTS[1:]]
+
+
+# Simulate runs on the extracted netlists with the kit's models, or on given files that hold both
+def simulate(folder, cell, corner, runs, extracted=EXTRACTED, includes=None):
+    if includes is None:
+        text, tables = deck(cell, corner, netlists(cell, extracted), runs)
+    else:
+        text, tables = deck(cell, corner, includes, runs, header=False)
     return spice.run(folder, text, tables)
 
 

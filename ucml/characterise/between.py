@@ -31,6 +31,8 @@ def shifted(kind, cell, corner):
         elif task.kind in ("setup", "hold"):
             slews = middles(CONSTRAINT_SLEWS[task.kind])
             found.append(Task(task.cell, task.corner, task.kind, (slews, slews)))
+            if task.kind == "hold":
+                found += [Task(task.cell, task.corner, "hardened", (slews, clock)) for clock in slews]
         elif task.kind == "pulse":
             found.append(Task(task.cell, task.corner, "pulse", (middles(CONSTRAINT_SLEWS["pulse"]),)))
     return found
@@ -63,6 +65,14 @@ def compare(library, cell, results):
                 continue
             value = lookup(*table(library, timing.one(name)), slew * 1e9, load * 1e12) * 1e-9
             rows.append((f"{related}-{pin} {name}", slew, load, value, worst(items, key)[key]))
+    # The hold table states the hardened hold, never earlier than the functional one
+    functional = {key: value for task, result in results.items() if task.kind == "hold"
+                  for key, value in result["values"].items()}
+    hardened = {key: max(value, functional.get(key, value)) for task, result in results.items()
+                if task.kind == "hardened" for key, value in result["values"].items()}
+    results = {task: result for task, result in results.items() if task.kind != "hold" or not hardened}
+    if hardened:
+        results[Task(cell.name, "", "hold", ())] = {"values": hardened}
     constraints = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
     for task, result in results.items():
         if task.kind not in constraints:

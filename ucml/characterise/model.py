@@ -1,7 +1,7 @@
 # Liberty contents from the characterisation results
 from dataclasses import dataclass, field
 
-from . import CharacteriseError
+from . import CharacteriseError, hardened
 from .arcs import CONSTRAINT_SLEWS, LOADS, SLEWS, Combinational, Latch, Plain, condition, worst
 
 
@@ -177,11 +177,12 @@ def build(cell, corner, kind, area, results):
             model.timings += timings
             model.power += power
         for task_kind, timing_type in (("setup", "setup_falling"), ("hold", "hold_falling")):
-            tables = {}
-            for value, name in ((1, "rise_constraint"), (0, "fall_constraint")):
-                slews = CONSTRAINT_SLEWS[task_kind]
-                values = results[_find(results, task_kind, (slews, slews))]["values"]
-                tables[name] = [[values[(value, data_slew, clock_slew)] for clock_slew in slews] for data_slew in slews]
+            slews = CONSTRAINT_SLEWS[task_kind]
+            values = results[_find(results, task_kind, (slews, slews))]["values"]
+            if task_kind == "hold":
+                values = hardened.fill(values, _hardened(results), slews, slews)
+            tables = {name: [[values[(value, data_slew, clock_slew)] for clock_slew in slews] for data_slew in slews]
+                      for value, name in ((1, "rise_constraint"), (0, "fall_constraint"))}
             model.timings.append(Timing(kind.data, kind.enable, timing_type, "", tables))
         pulses = results[_find(results, "pulse", (CONSTRAINT_SLEWS["pulse"],))]["values"]
         widths = [max(pulses[(value, slew)] for value in (1, 0)) for slew in CONSTRAINT_SLEWS["pulse"]]
@@ -193,6 +194,17 @@ def build(cell, corner, kind, area, results):
         raise CharacteriseError(f"{cell.name}: no way to characterise a {type(kind).__name__}")
     _limits(model, cell)
     return model
+
+
+# Every hardened hold that was measured, over the clock slews of its tasks
+def _hardened(results):
+    found = {}
+    for task, result in results.items():
+        if task.kind == "hardened":
+            found.update(result["values"])
+    if not found:
+        raise CharacteriseError("no hardened hold was measured")
+    return found
 
 
 def _find(results, kind, args):

@@ -98,3 +98,17 @@ def constraint(library, name, pin, timing_type, slew):
     if not values:
         raise DatasheetError(f"{library.args[0]}: {timing_type} on {name} {pin} holds no table")
     return max(values)
+
+
+# Latest value of a constraint over every table point of both senses
+def latest(library, name, pin, timing_type):
+    try:
+        timings = [timing for timing in cell(library, name).child("pin", pin).children("timing")
+                   if timing.attributes.get("timing_type") == timing_type]
+        values = [value for timing in timings for kind in ("rise_constraint", "fall_constraint")
+                  for group in timing.children(kind) for row in table(library, group)[2] for value in row]
+    except CharacteriseError as error:
+        raise DatasheetError(f"{library.args[0]}: {error}") from None
+    if not values:
+        raise DatasheetError(f"{library.args[0]}: {timing_type} on {name} {pin} holds no table")
+    return max(values)

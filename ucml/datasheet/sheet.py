@@ -3,7 +3,7 @@ import re
 
 from . import COMMAND, DatasheetError, figure
 from .layout import BIAS_TAIL, BIAS_VBN, CELLS, DELAYS, POWERS, RATE
-from .liberty import constraint, delays, input_capacitance
+from .liberty import constraint, delays, input_capacitance, latest
 from .tables import NOT_MEASURED, where
 
 PS = 1000.0
@@ -13,9 +13,12 @@ SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9}
 # Constraints of the latch at the fan-out slew on both pins
 CONSTRAINTS = {
     "ucml_latch": (("setup D to CLK falling", "D", "setup_falling"),
-                   ("hold D to CLK falling", "D", "hold_falling"),
+                   ("hardened hold D to CLK falling", "D", "hold_falling"),
                    ("least CLK pulse width", "CLK", "min_pulse_width")),
 }
+
+# Latest constraints of the latch over every slew of the table
+LATEST = {"ucml_latch": (("latest hardened hold, any slews", "D", "hold_falling"),)}
 
 
 # Read a SPICE capacitance such as 5f as femtofarads
@@ -113,7 +116,10 @@ class Sheet:
                 "capacitance the greater of the pin and its partner. A figure named after a spec row is signoff's, on the "
                 "extracted netlists. The buffer bench of the specification drives ucml_buf_x1 from a ucml_buf_x1 and "
                 "times the crossing of the pair's difference, where the next stage switches, so it reads less than the "
-                "Liberty's slower pin. The supply power is the greater of the kit bench's two loads.", "",
+                "Liberty's slower pin. The supply power is the greater of the kit bench's two loads. The latch's hold is its "
+                "hardened hold, the earliest opposite D change after the closing edge at which it survives a 30 fC "
+                "strike on either output 20 ps after the edge, so a design that meets OpenSTA's hold check is that "
+                "hard.", "",
                 table(["corner", "input slew (ps)", "load (fF)"],
                       [[name, figure(points[name][0] * PS), figure(points[name][1] * FF)] for name in names])]
         header = ["figure", "unit", "from", *names]
@@ -136,6 +142,9 @@ class Sheet:
             for label, pin, timing_type in CONSTRAINTS.get(cell.name, ()):
                 lines.append([label, "ps", "Liberty", *(figure(constraint(self.libraries[name], cell.name, pin, timing_type,
                                                                           points[name][0]) * PS) for name in names)])
+            for label, pin, timing_type in LATEST.get(cell.name, ()):
+                lines.append([label, "ps", "Liberty", *(figure(latest(self.libraries[name], cell.name, pin, timing_type)
+                                                               * PS) for name in names)])
             for pin in pins.inputs:
                 lines.append([f"input capacitance {pin}", "fF", "Liberty",
                               *(figure(input_capacitance(self.libraries[name], cell.name, [pin, pins.complement[pin]]) * FF)

@@ -13,9 +13,10 @@ import numpy as np
 
 from ..characterise import CharacteriseError, logic_cells, usable_cores
 from ..characterise import spice
+from ..characterise.bench import strike_points
 from ..characterise.waves import crossing, integral, value_at
 from . import (COMBINATIONAL_AFTER, STORAGE_AFTER, Bisection, check_delivered, static_upset, stated_swing,
-               storage_upset, strike_current)
+               storage_upset)
 from . import nets as netlists
 from .errors import UpsetError
 
@@ -51,9 +52,6 @@ RL_VOLTAGE = 0.45
 # A data edge at the pins may lie this far from where it was aimed
 DATA_TOLERANCE = 1e-12
 CALIBRATION_ROUNDS = 4
-
-# Strike waveform points after the strike, in seconds
-STRIKE_POINTS = sorted({0.0} | {1.5e-9 * (step / 48) ** 2 for step in range(1, 49)})
 
 CASES_A_RUN = 8
 
@@ -214,12 +212,6 @@ def _vector(points):
     return " ".join(f"{at * 1e12:.4f}e-12 {value:.6g}" for at, value in points)
 
 
-def _strike_points(charge, at):
-    points = [(0.0, 0.0), (at, 0.0)]
-    points += [(at + since, strike_current(charge, since)) for since in STRIKE_POINTS[1:]]
-    return points
-
-
 def _node(target, net):
     if target.kind == "bias":
         instance, subcircuit = target.instance, target.subcircuit
@@ -303,7 +295,7 @@ def deck(target, corner, runs, includes, fine=False):
             struck = None
         if case is not None and charge > 0:
             struck = target.struck.index(case.net)
-            lines.append(f"alter @istrike{struck}[pwl] = [ {_vector(_strike_points(charge * 1e-15, plan.strike))} ]")
+            lines.append(f"alter @istrike{struck}[pwl] = [ {_vector(strike_points(charge * 1e-15, plan.strike))} ]")
         lines += [f"tran 10p {plan.stop * 1e12:.4f}p 0 {FINE_TMAX if fine else TMAX}",
                   f"wrdata run{index}.txt {' '.join(vectors(target))}", "destroy all"]
         tables.append(f"run{index}.txt")

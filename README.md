@@ -28,6 +28,8 @@ The `kit` bench (`benches/kit.sp` with `benches/kit.py`) measures each ucml cell
 The `upset` bench (`python -m ucml.upset bench`, run by signoff) strikes every net of the extracted cells that holds an n+ source or drain junction once with the stated 30 fC, in every input state, and a storage cell while it holds, 20 ps and 0.5 ns after its closing edge with `D` turning at the hold of the committed Liberty and again 0.5 ns later. It prints `upset.fraction_pct` and `upset.storage_upsets`. `make upset-study` finds the critical charge of every net by bisection, measures the n+ spacing of every pair of struck nets on the GDS, repeats both for layout variants with the rings left out and the pair spacing doubled and tripled (drawn and extracted under `build/upset/variants/`), and writes `doc/upset.md`. It took 17 minutes with 6 workers (76 core-minutes of ngspice) at commit c13cf1f. `make upset-test` runs the study's own tests, which the planted `charge_extractor` fault must fail.
 
 
+The `hold_falling` tables of ucml_latch state its hardened hold, the earliest opposite `D` change after the closing edge at which the latch survives a 30 fC strike on either output 20 ps after the edge (see `doc/characterisation.md`). Signoff does not compare it, and the `hold` bench (`python -m ucml.characterise.holdbench bench`) checks it at `D` and clock slews of 70 ps at each corner: the latch stores, survives the strike on either output, and loses its state with `D` 10 ps earlier. The latch bench's post step prints `latch.hold_margin_ps`, the least CLK-to-Q delay of the Liberty less its latest hardened hold.
+
 ## Using the cells in a design
 
 You wire the cells into a structural Verilog netlist, read it into Yosys against the cell models in `verilog/`, and time it in OpenSTA with the Liberty of each corner in `lib/`. Times in the Liberty are in ns and capacitances in pF, so every number you give OpenSTA is in those units. `tests/cases/ucml_ser2.v` is the example. It is the Release 1 slice `ucml_ser2`, the final 2:1 stage of a half-rate serializer, with one ucml_bias, a ucml_tap at both ends of the row and between every two cells, and these cells:

@@ -61,6 +61,27 @@ ucml_latch is transparent while CLK is 1 and holds while it is 0. Its Liberty ha
 
 Setup and pulse width are measured with a load of about one ucml_buf_x1 input on each output, because a heavier load on Q makes the latch slower to regenerate. A latch whose outputs carry much more than a fan-out of one needs more setup than its Liberty gives. The hold is judged at no load, where the outputs move most when D changes just before the clock closes. The excursion grows only slowly as D comes earlier, by about 2 mV a picosecond at the slow corner, so a small difference in the criterion moves the hold by several picoseconds. Signoff allows an output that should stand to go past its legal level (VDD - level_high for a high output, VDD - level_low for a low one) by half the 0.32 V window, and the characteriser by 45%, so that the table also holds in signoff's own run. An earlier criterion measured the move from the output's own level against its own swing of about 0.49 V at the slow corner. It let the high output dip about 0.2 V, and signoff found the hold at slow_1p08V_125C (D 160 ps, CLK 10 ps) 4 ps too early once the 320 ps index points made it check that grid point.
 
+### Hardened hold
+
+The `hold_falling` tables do not state the functional hold above. They state the hardened hold: the earliest moment after the closing edge at which `D` may turn opposite while the latch still keeps its state through a 30 fC strike on either output 20 ps after the edge. Just inside its functional hold a latch keeps only a small part of its differential at the edge, and a strike of a few femtocoulombs flips it, so a design that meets OpenSTA's hold check with the functional table is not hard. The hardened hold is never earlier than the functional hold at the same slews.
+
+| item | value |
+|---|---|
+| strike | the double exponential of the upset study (30 ps rise, 150 ps fall), drawn out of the high output into ground 20 ps after the clock's middle crossing |
+| load on Q and Q_N | 5 fF, the least load of the delay tables |
+| verdict | 1 ns after the strike the latch still holds at least half its starting differential with the old sign |
+| search | `D` offsets from -64 ps to +192 ps: the earliest end, then the latest end, then 8 halvings (1 ps), both `D` values together |
+| low output | struck once at each result, which must not upset the latch |
+| measured at | every `D` slew of the hold index, at clock slews of 10, 70 and 320 ps |
+
+The search stops at its first step if the latch survives there, and it fails the build if the latch is still upset at +192 ps, or if the strike on the low output upsets it at the result. The table is filled between the measured clock slews by a straight line in clock slew. The hold bends upwards with clock slew, so that line lies on the late side. Where the three measured points of a row do not bend upwards, the later of the two neighbouring measured values is taken instead. Each point is then raised to the functional hold if it lies earlier. A run over the full 5 x 5 grid of the drawn latch at slowlowres_1p08V_125C found the filled points between 0 and 4.2 ps later than the simulated hardened hold. The clock slews are the measured axis because the hold bends downwards with `D` slew (11, 19, 31, 44 and 63 ps at 10 to 320 ps, clock 10 ps), where a straight line would lie up to 1.5 ps early.
+
+The hardened hold adds three tasks a corner to `make lib`, each about 43 s on one core, or about 6.5 core-minutes for the three corners.
+
+Signoff's `arcs` check expects a latch to be disturbed 30% short of its hold, which the hardened hold is not, so `[models] differs` in `signoff/ucml.toml` declares it and signoff prints it without comparing it. The `hold` bench (`python -m ucml.characterise.holdbench bench`) checks it in its place at `D` and clock slews of 70 ps, a measured point, at each corner on signoff's own netlists: the latch must keep its state with `D` turning at the stated hold, keep it through the strike on either output, and lose it with `D` turning 10 ps earlier, struck or not. `tests/test_hardened.py` repeats that check on the committed typical library and checks a filled point (`D` 30 ps, clock 160 ps) the same way.
+
+A latch that is fed by a latch of the opposite phase, as in ucml_dff and the serializer, sees its `D` move one CLK-to-Q delay after the shared edge. The row `latch_hold_margin` therefore takes the least CLK-to-Q delay in the corner's Liberty less the latest hardened hold in it, and needs at least 20 ps. The latch bench's post step (`python -m ucml.characterise.holdbench margin`) prints it as `latch.hold_margin_ps`.
+
 ## Indices
 
 The delay tables use nine input slews and eight loads.

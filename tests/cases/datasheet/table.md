@@ -53,6 +53,10 @@
 | current of the VSS source on a ucml_tap, with VBN at 0.5 V, at VDD and at 0 | at most 1 |  | nA |  |  |  | not measured |
 | current of the VBN source on a ucml_tap, with VBN at 0.5 V, at VDD and at 0 | at most 1 |  | nA |  |  |  | not measured |
 | capacitance that a ucml_tap adds to VBN, at most 1% of the 111 fF that one x1 tail puts there (extracted ucml_buf_x1, least over the corners), and at least half of the 0.121 fF that the kit's extraction rules give for the full track | at least 0.06, at most 1 |  | fF |  |  |  | not measured |
+| least CLK-to-Q delay of ucml_latch less its latest hardened hold, both from the Liberty of the corner | at least 20 |  | ps |  |  |  | not measured |
+| ucml_latch keeps its state with D turning opposite at the stated hold, data and clock slews of 70 ps | at least 1 |  |  |  |  |  | not measured |
+| ucml_latch keeps its state with D at the stated hold and a 30 fC strike on either output 20 ps after the closing edge | at least 1 |  |  |  |  |  | not measured |
+| ucml_latch loses its state with D turning 10 ps before the stated hold, struck or not | at least 1 |  |  |  |  |  | not measured |
 | ucml_buf_x1 A to Y over sg13g2_buf_1 A to X, worst edges, 30 ps ramps | no limit | 0.31602 |  | typ_1p20V_25C cload=5f | 0.31602 | 0.31602 | measured (stretch) |
 | ucml_buf_x1 A to Y, worst edge, 30 ps ramps, cload on each output | no limit | 21.3 | ps | typ_1p20V_25C cload=5f | 21.3 | 39.938 | measured (stretch) |
 | sg13g2_buf_1 A to X, worst edge, 30 ps ramps, cload on the output | no limit | 67.4 | ps | typ_1p20V_25C cload=5f | 67.4 | 126.38 | measured (stretch) |
