@@ -455,9 +455,10 @@ each open entry against the end of a CI log.
        latch until the sizing step.
      - covered: ``python -m ucml.upset bench`` times ``D`` at the pins to the
        Liberty hold within 1 ps and also 0.5 ns late, at every corner. With
-       ``D`` at the hold, a 30 fC strike 20 ps after the edge upsets Q and
-       Q_N of ucml_latch at all three corners, so ``upset_storage`` reads 2
-       and stays in ``signoff/pending``.
+       the functional hold, a 30 fC strike 20 ps after the edge upset Q and
+       Q_N of ucml_latch. With the hardened hold of R35 in the Liberty, the
+       same bench reads ``upset.storage_upsets`` 0 at every corner, and the
+       ``upset_storage`` row is met.
    * - R34
      - As a divide-by-two the drawn latch reaches only 3.0 to 3.5 GHz, and the
        one narrower variant that reaches 4 GHz flips at 8.2 fC.
@@ -465,8 +466,12 @@ each open entry against the end of a CI log.
      - A sizing step ahead of ucml_dff weighs the closing edge against the
        storage, held, toggle and kit-delay rows together.
      - The ``dff`` toggle bench and the ``upset`` bench at every corner.
-     - open: the sizing step, with the hardened hold, the latch sizing and the
-       ``dff`` toggle bench.
+     - partly covered: ``make latch-study`` runs seven extracted latch
+       variants at every corner (``doc/latch_sizing.md``) and chose the clock
+       pair with a wider hold-side half (data 10 um, hold 15 um, clock 15 and
+       20 um), which meets five of its six rows, the divide-by-two at 4 GHz
+       among them. ucml_latch is redrawn with it. No variant meets
+       ``latch_hold_margin``. Open: ucml_dff and its ``dff`` toggle bench.
    * - R35
      - At the functional hold limit a latch keeps only about 45 mV of its
        differential at the closing edge, so some 7 fC flips it and no size
@@ -478,10 +483,16 @@ each open entry against the end of a CI log.
        hold bench and the ``latch_hold_margin`` row.
      - The hold bench, the ``upset`` bench reading the hold from the
        Liberty, and the hold row.
-     - partly covered: the ``upset`` bench reads the hold from the committed
-       Liberty, so it will strike at the hardened hold without a code
-       change. Open: the hardened hold, its bench and its row come with the
-       sizing step.
+     - covered: the characteriser bisects the hardened hold at every ``D``
+       slew of the hold index and at clock slews of 10, 70 and 320 ps, and
+       fills the table on the late side (``doc/characterisation.md``). The
+       ``hold`` bench passes its three rows at every corner, and
+       ``tests/test_hardened.py`` repeats it on the committed typical library
+       at the bench's point and at a filled point. The ``upset`` bench reads
+       the new hold without a code change and finds no storage upset. Open:
+       ``latch_hold_margin`` reads 1.5, -11.1 and -42.8 ps against 20 ps,
+       because the latest hardened hold lies at 320 ps of clock slew, and it
+       stays in ``signoff/pending``.
    * - R36
      - A latch output that drives a mux2 data input slews 291 ps at typical
        and 317 ps at slow, past the 280 ps top of the slew index, and ``D``
@@ -511,7 +522,11 @@ each open entry against the end of a CI log.
        hardened hold bounded by the latch's CLK-to-Q delay.
      - The ``dff`` toggle bench with a ucml_buf_x1 on ``CLK``, and the table
        of the sizing study.
-     - open: the sizing step and ucml_dff.
+     - partly covered: the latch sizing study runs every variant with one
+       ucml_buf_x1 for both latch clocks and with one for each, and a buffer
+       for each clock gained one or two steps of 0.25 GHz. No x2 stage was
+       studied, as the fix withdraws it. Open: ucml_dff with a clock buffer
+       for each latch.
    * - R38
      - The kit's LVS deck joins every ptap to one substrate net, so slice LVS
        passes with a cut VSS rail or with a tail ring that has no metal strap

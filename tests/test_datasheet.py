@@ -73,7 +73,7 @@ def test_datasheet_holds_every_part(tmp_path, spec):
     text = (tmp_path / "doc" / "datasheet.md").read_text()
     for line in [SWING, "| tail current, least to greatest | uA | buf_x1_tail_current | 296 to 303 |",
                  "| ucml_buf_x1 | Y = A | 299 | sg13g2_buf_1 | 7.26 | 41.2 |",
-                 "| delay CLK to Q | ps | Liberty | 146 |", "| input capacitance CLK | fF | Liberty | 25.9 |",
+                 "| delay CLK to Q | ps | Liberty | 132 |", "| input capacitance CLK | fF | Liberty | 29.5 |",
                  "| buffer | typ_1p20V_25C | 5 | 21.3 | 67.4 | 0.316 |",
                  "| typ_1p20V_25C | 8.00 | 6.00 | 1.33 |", "| VBN | V | bias_vbn | 0.523 |",
                  "](delay_load.svg)"]:

@@ -27,8 +27,16 @@ def pair(fingers, right=None, finger_width=2500):
     return size
 
 
+# Sizes that the variants start from: the latch as first drawn, with equal clock halves, and the committed mux2
+BASE = {
+    "ucml_latch": {"tail_units": 6, "clock": pair(6), "data": pair(6), "hold": pair(8),
+                   "load": {"width": 800, "length": 4400}},
+    "ucml_mux2": SIZES["ucml_mux2"],
+}
+
+
 def draw(rules, name="ucml_latch", **parts):
-    size = copy.deepcopy(SIZES[name])
+    size = copy.deepcopy(BASE[name])
     size.update(copy.deepcopy(parts))
     module = MODULES[name]
     return two_level.draw(rules, None, name, size, module.PARTS, module.LOWER_PINS, module.UPPER_PINS,
@@ -119,9 +127,9 @@ def test_right_half_taller_than_the_band(rules, finger_width, fits):
 
 @pytest.mark.parametrize("name", sorted(MODULES))
 def test_equal_right_half_draws_the_same(rules, name):
-    size = copy.deepcopy(SIZES[name])
+    size = copy.deepcopy(BASE[name])
     module = MODULES[name]
-    plain = module.draw(rules)
+    plain = draw(rules, name)
     for part in set(module.PARTS):
         size[part]["right"] = {"fingers": size[part]["fingers"], "finger_width": size[part]["finger_width"]}
     explicit = two_level.draw(rules, None, name, size, module.PARTS, module.LOWER_PINS, module.UPPER_PINS,

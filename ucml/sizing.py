@@ -14,11 +14,12 @@ SIZES = {
         "pair": {"fingers": 4, "finger_width": 3000, "length": 130},
         "load": {"width": 800, "length": 4400},
     },
+    # Clock pair wider on its hold side (CLK_N), as the latch sizing study chose
     "ucml_latch": {
         "tail_units": 6,
-        "clock": {"fingers": 6, "finger_width": 2500, "length": 130},
-        "data": {"fingers": 6, "finger_width": 2500, "length": 130},
-        "hold": {"fingers": 8, "finger_width": 2500, "length": 130},
+        "clock": {"fingers": 6, "finger_width": 2500, "length": 130, "right": {"fingers": 8, "finger_width": 2500}},
+        "data": {"fingers": 4, "finger_width": 2500, "length": 130},
+        "hold": {"fingers": 6, "finger_width": 2500, "length": 130},
         "load": {"width": 800, "length": 4400},
     },
     "ucml_mux2": {

@@ -13,11 +13,11 @@ module ucml_latch (D, D_N, CLK, CLK_N, Q, Q_N, VBN);
 
   // specify block written by make lib (python -m ucml.characterise.verilog) from ucml_typ_1p20V_25C
   specify
-    (D => Q) = (110, 93);
-    (posedge CLK => (Q : D)) = (124, 146);
-    (D => Q_N) = (109, 93);
-    (posedge CLK => (Q_N : D)) = (124, 146);
-    $setuphold(negedge CLK, D, 77, 28);
-    // least CLK pulse width 156 ps, in the Liberty only
+    (D => Q) = (89, 85);
+    (posedge CLK => (Q : D)) = (112, 132);
+    (D => Q_N) = (89, 85);
+    (posedge CLK => (Q_N : D)) = (111, 131);
+    $setuphold(negedge CLK, D, 68, 63);
+    // least CLK pulse width 148 ps, in the Liberty only
   endspecify
 endmodule

@@ -239,9 +239,14 @@ class Latch:
         for slew in slews:
             for load in loads:
                 step = reach(slew, load)
-                # Let the bias settle after each D step, so that the clock edges start from a steady hold
-                data_edges = [START + SHORT, START + 2 * SHORT + DWELL + step]
-                clock_edges = [START, data_edges[0] + DWELL, data_edges[0] + DWELL + step, data_edges[1] + DWELL]
+                # Let the bias settle after each D step, so that the clock edges start from a steady hold.
+                # Each D step waits for the whole closing ramp, because at the slowest clock a latch with a later
+                # hold would still take it.
+                ramp = slew / SLEW_SHARE
+                data_edges = [START + ramp + SHORT]
+                clock_edges = [START, data_edges[0] + DWELL, data_edges[0] + DWELL + step]
+                data_edges.append(clock_edges[2] + ramp + SHORT)
+                clock_edges.append(data_edges[1] + DWELL)
                 drives = {self.enable: Drive(1, clock_edges, slew), self.data: Drive(1, data_edges, DATA_SLEW)}
                 runs.append((drives, load, clock_edges[-1] + reach(slew, load)))
         steady = {self.enable: Drive(1), self.data: Drive(0)}

@@ -74,9 +74,9 @@ The `hold_falling` tables do not state the functional hold above. They state the
 | low output | struck once at each result, which must not upset the latch |
 | measured at | every `D` slew of the hold index, at clock slews of 10, 70 and 320 ps |
 
-The search stops at its first step if the latch survives there, and it fails the build if the latch is still upset at +192 ps, or if the strike on the low output upsets it at the result. The table is filled between the measured clock slews by a straight line in clock slew. The hold bends upwards with clock slew, so that line lies on the late side. Where the three measured points of a row do not bend upwards, the later of the two neighbouring measured values is taken instead. Each point is then raised to the functional hold if it lies earlier. A run over the full 5 x 5 grid of the drawn latch at slowlowres_1p08V_125C found the filled points between 0 and 4.2 ps later than the simulated hardened hold. The clock slews are the measured axis because the hold bends downwards with `D` slew (11, 19, 31, 44 and 63 ps at 10 to 320 ps, clock 10 ps), where a straight line would lie up to 1.5 ps early.
+The search stops at its first step if the latch survives there, and it fails the build if the latch is still upset at +192 ps, or if the strike on the low output upsets it at the result. The table is filled between the measured clock slews by a straight line in clock slew. The hold bends upwards with clock slew, so that line lies on the late side. Where the three measured points of a row do not bend upwards, the later of the two neighbouring measured values is taken instead. Each point is then raised to the functional hold if it lies earlier. A run over the full 5 x 5 grid of the first drawn latch (15 um data pair, 20 um hold pair) at slowlowres_1p08V_125C found the filled points between 0 and 4.2 ps later than the simulated hardened hold. The clock slews are the measured axis because that hold bent downwards with `D` slew (11, 19, 31, 44 and 63 ps at 10 to 320 ps, clock 10 ps), where a straight line would lie up to 1.5 ps early.
 
-The hardened hold adds three tasks a corner to `make lib`, each about 43 s on one core, or about 6.5 core-minutes for the three corners.
+The hardened hold adds three tasks a corner to `make lib`. For the first drawn latch each took about 43 s on one core, about 6.5 core-minutes for the three corners.
 
 Signoff's `arcs` check expects a latch to be disturbed 30% short of its hold, which the hardened hold is not, so `[models] differs` in `signoff/ucml.toml` declares it and signoff prints it without comparing it. The `hold` bench (`python -m ucml.characterise.holdbench bench`) checks it in its place at `D` and clock slews of 70 ps, a measured point, at each corner on signoff's own netlists: the latch must keep its state with `D` turning at the stated hold, keep it through the strike on either output, and lose it with `D` turning 10 ps earlier, struck or not. `tests/test_hardened.py` repeats that check on the committed typical library and checks a filled point (`D` 30 ps, clock 160 ps) the same way.
 

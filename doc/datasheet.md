@@ -21,14 +21,14 @@ The area of a ucml cell is its outline in the LEF, which the Liberty repeats. Th
 | cell | function | area (um2) | kit counterpart | kit area (um2) | area ratio |
 |---|---|---|---|---|---|
 | ucml_buf_x1 | Y = A | 299 | sg13g2_buf_1 | 7.26 | 41.2 |
-| ucml_latch | Q = D while CLK = 1, held while CLK = 0 | 477 | sg13g2_dlhq_1 | 30.8 | 15.5 |
+| ucml_latch | Q = D while CLK = 1, held while CLK = 0 | 388 | sg13g2_dlhq_1 | 30.8 | 12.6 |
 | ucml_mux2 | Y = S ? A1 : A0 | 621 | sg13g2_mux2_1 | 18.1 | 34.2 |
 | ucml_bias | makes VBN from IREF | 954 | none |  |  |
 | ucml_tap | substrate ties on the rails and the bias track | 33.3 | none |  |  |
 
 ## Figures at each corner
 
-Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one ucml_buf_x1, which is also the point of the Verilog `specify` blocks. Each delay is the worst edge of either output of the pair, each latch constraint the greater of its two tables at that slew on both pins, and each input capacitance the greater of the pin and its partner. A figure named after a spec row is signoff's, on the extracted netlists. The buffer bench of the specification drives ucml_buf_x1 from a ucml_buf_x1 and times the crossing of the pair's difference, where the next stage switches, so it reads less than the Liberty's slower pin. The supply power is the greater of the kit bench's two loads.
+Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one ucml_buf_x1, which is also the point of the Verilog `specify` blocks. Each delay is the worst edge of either output of the pair, each latch constraint the greater of its two tables at that slew on both pins, and each input capacitance the greater of the pin and its partner. A figure named after a spec row is signoff's, on the extracted netlists. The buffer bench of the specification drives ucml_buf_x1 from a ucml_buf_x1 and times the crossing of the pair's difference, where the next stage switches, so it reads less than the Liberty's slower pin. The supply power is the greater of the kit bench's two loads. The latch's hold is its hardened hold, the earliest opposite D change after the closing edge at which it survives a 30 fC strike on either output 20 ps after the edge, so a design that meets OpenSTA's hold check is that hard.
 
 | corner | input slew (ps) | load (fF) |
 |---|---|---|
@@ -53,19 +53,21 @@ Delays come from the Liberty at the fan-out point of one ucml_buf_x1 driving one
 
 | figure | unit | from | typ_1p20V_25C | slow_1p08V_125C | slowlowres_1p08V_125C |
 |---|---|---|---|---|---|
-| single-ended swing, least | mV | latch_swing | 463 | 505 | 418 |
-| tail current, least to greatest | uA | latch_tail_current | 310 to 312 | 304 to 307 | 305 to 308 |
-| swing over Itail x RL, least |  | latch_swing_ratio | 0.995 | 0.993 | 0.989 |
-| held differential, D opposite, least | mV | latch_held | 464 | 506 | 418 |
-| delay D to Q | ps | Liberty | 110 | 123 | 101 |
-| delay CLK to Q | ps | Liberty | 146 | 159 | 138 |
-| setup D to CLK falling | ps | Liberty | 77.1 | 86.7 | 68.4 |
-| hold D to CLK falling | ps | Liberty | -25.5 | -20.6 | -23.1 |
-| least CLK pulse width | ps | Liberty | 156 | 176 | 148 |
-| input capacitance D | fF | Liberty | 28.3 | 28.1 | 26.6 |
-| input capacitance CLK | fF | Liberty | 25.9 | 24.8 | 25.0 |
-| toggle rate | Gb/s | latch_toggle | 3.00 | 3.00 | 3.00 |
-| supply power | uW | kit_ucml_latch_power | 369 | 326 | 327 |
+| single-ended swing, least | mV | latch_swing | 459 | 497 | 412 |
+| tail current, least to greatest | uA | latch_tail_current | 307 to 312 | 300 to 307 | 302 to 308 |
+| swing over Itail x RL, least |  | latch_swing_ratio | 0.996 | 0.994 | 0.989 |
+| held differential, D opposite, least | mV | latch_held | 465 | 508 | 419 |
+| least CLK to Q less latest hardened hold | ps | latch_hold_margin | -38.3 | -60.2 | -89.4 |
+| delay D to Q | ps | Liberty | 89.4 | 101 | 83.7 |
+| delay CLK to Q | ps | Liberty | 132 | 145 | 126 |
+| setup D to CLK falling | ps | Liberty | 68.0 | 77.5 | 61.7 |
+| hardened hold D to CLK falling | ps | Liberty | 63.3 | 93.5 | 103 |
+| least CLK pulse width | ps | Liberty | 148 | 170 | 143 |
+| latest hardened hold, any slews | ps | Liberty | 124 | 148 | 163 |
+| input capacitance D | fF | Liberty | 19.8 | 19.7 | 18.5 |
+| input capacitance CLK | fF | Liberty | 29.5 | 28.6 | 28.8 |
+| toggle rate | Gb/s | latch_toggle | 4.00 | 3.00 | 4.00 |
+| supply power | uW | kit_ucml_latch_power | 366 | 323 | 324 |
 
 ### ucml_mux2
 
@@ -108,29 +110,29 @@ The kit bench places each ucml cell beside its kit counterpart in one deck, on t
 | path | corner | load (fF) | ucml (ps) | kit (ps) | ratio |
 |---|---|---|---|---|---|
 | buffer | typ_1p20V_25C | 5 | 21.7 | 65.6 | 0.331 |
-| buffer | typ_1p20V_25C | 20 | 34.8 | 106 | 0.330 |
-| buffer | slow_1p08V_125C | 5 | 23.4 | 98.1 | 0.239 |
-| buffer | slow_1p08V_125C | 20 | 38.5 | 161 | 0.239 |
+| buffer | typ_1p20V_25C | 20 | 34.9 | 106 | 0.330 |
+| buffer | slow_1p08V_125C | 5 | 23.5 | 98.1 | 0.239 |
+| buffer | slow_1p08V_125C | 20 | 38.6 | 161 | 0.239 |
 | buffer | slowlowres_1p08V_125C | 5 | 21.6 | 98.1 | 0.220 |
-| buffer | slowlowres_1p08V_125C | 20 | 33.0 | 161 | 0.204 |
-| latch | typ_1p20V_25C | 5 | 129 | 189 | 0.679 |
-| latch | typ_1p20V_25C | 20 | 145 | 225 | 0.644 |
-| latch | slow_1p08V_125C | 5 | 138 | 300 | 0.461 |
-| latch | slow_1p08V_125C | 20 | 156 | 359 | 0.435 |
-| latch | slowlowres_1p08V_125C | 5 | 123 | 300 | 0.409 |
-| latch | slowlowres_1p08V_125C | 20 | 138 | 359 | 0.384 |
+| buffer | slowlowres_1p08V_125C | 20 | 33.0 | 161 | 0.205 |
+| latch | typ_1p20V_25C | 5 | 110 | 189 | 0.580 |
+| latch | typ_1p20V_25C | 20 | 126 | 225 | 0.561 |
+| latch | slow_1p08V_125C | 5 | 119 | 300 | 0.396 |
+| latch | slow_1p08V_125C | 20 | 137 | 359 | 0.381 |
+| latch | slowlowres_1p08V_125C | 5 | 107 | 300 | 0.355 |
+| latch | slowlowres_1p08V_125C | 20 | 122 | 359 | 0.340 |
 | mux data | typ_1p20V_25C | 5 | 68.7 | 118 | 0.581 |
 | mux data | typ_1p20V_25C | 20 | 84.1 | 159 | 0.528 |
 | mux data | slow_1p08V_125C | 5 | 85.8 | 184 | 0.468 |
 | mux data | slow_1p08V_125C | 20 | 104 | 252 | 0.413 |
 | mux data | slowlowres_1p08V_125C | 5 | 65.3 | 184 | 0.356 |
 | mux data | slowlowres_1p08V_125C | 20 | 79.4 | 252 | 0.316 |
-| mux select | typ_1p20V_25C | 5 | 128 | 159 | 0.806 |
+| mux select | typ_1p20V_25C | 5 | 128 | 159 | 0.805 |
 | mux select | typ_1p20V_25C | 20 | 144 | 200 | 0.718 |
-| mux select | slow_1p08V_125C | 5 | 135 | 250 | 0.543 |
-| mux select | slow_1p08V_125C | 20 | 153 | 316 | 0.483 |
+| mux select | slow_1p08V_125C | 5 | 135 | 250 | 0.542 |
+| mux select | slow_1p08V_125C | 20 | 153 | 316 | 0.482 |
 | mux select | slowlowres_1p08V_125C | 5 | 125 | 250 | 0.500 |
-| mux select | slowlowres_1p08V_125C | 20 | 139 | 316 | 0.441 |
+| mux select | slowlowres_1p08V_125C | 20 | 139 | 316 | 0.440 |
 
 The plot gives the delay of ucml_buf_x1 and sg13g2_buf_1 against load from the typical Liberty of each library.
 
@@ -155,12 +157,12 @@ A ucml cell draws its tail current at any rate, while the supply power of a kit 
 
 | corner | load (fF) | ucml_latch (uW) | sg13g2_dlhq_1 at 1 GHz (uW) | sg13g2_dlhq_1 at 2 GHz (uW) | sg13g2_dlhq_1 at 4 GHz (uW) | cross-over (GHz) |
 |---|---|---|---|---|---|---|
-| typ_1p20V_25C | 5 | 369 | 41.6 | 82.9 | 163 | 9.05 |
-| typ_1p20V_25C | 20 | 369 | 52.6 | 105 | 206 | 7.17 |
-| slow_1p08V_125C | 5 | 326 | 33.7 | 66.9 | 117 | 11.6 |
-| slow_1p08V_125C | 20 | 326 | 42.6 | 84.6 | 137 | 10.1 |
-| slowlowres_1p08V_125C | 5 | 327 | 33.7 | 66.9 | 117 | 11.7 |
-| slowlowres_1p08V_125C | 20 | 327 | 42.6 | 84.6 | 137 | 10.1 |
+| typ_1p20V_25C | 5 | 366 | 41.6 | 82.9 | 163 | 8.98 |
+| typ_1p20V_25C | 20 | 366 | 52.6 | 105 | 206 | 7.11 |
+| slow_1p08V_125C | 5 | 323 | 33.7 | 66.9 | 117 | 11.5 |
+| slow_1p08V_125C | 20 | 323 | 42.6 | 84.6 | 137 | 9.98 |
+| slowlowres_1p08V_125C | 5 | 324 | 33.7 | 66.9 | 117 | 11.5 |
+| slowlowres_1p08V_125C | 20 | 324 | 42.6 | 84.6 | 137 | 10.0 |
 
 #### ucml_mux2 beside sg13g2_mux2_1
 
@@ -179,8 +181,8 @@ Both muxes are driven by ideal ramps with one buffer of their own library on the
 
 | corner | ucml_mux2 (Gb/s) | sg13g2_mux2_1 (Gb/s) | ratio |
 |---|---|---|---|
-| typ_1p20V_25C | 5.68 | 8.11 | 0.701 |
-| slow_1p08V_125C | 5.33 | 5.31 | 1.00 |
+| typ_1p20V_25C | 5.67 | 8.11 | 0.700 |
+| slow_1p08V_125C | 5.32 | 5.31 | 1.00 |
 | slowlowres_1p08V_125C | 5.72 | 5.24 | 1.09 |
 
 ## Rows of the specification
@@ -201,6 +203,7 @@ Every figure above that is not from the Liberty comes from one row of `signoff/u
 | kit_ucml_latch_power | uW | static supply power of ucml_latch, its own tail at the operating point |
 | latch_swing_ratio |  | swing of ucml_latch over Itail x RL of the same corner, least over its states |
 | latch_held | mV | ucml_latch holding with D opposite, inputs at the weakest legal levels |
+| latch_hold_margin | ps | least CLK-to-Q delay of ucml_latch less its latest hardened hold, both from the Liberty of the corner |
 | mux2_swing | mV | single-ended output swing of ucml_mux2, least over its states |
 | mux2_tail_current | uA | tail current of each stage of ucml_mux2 |
 | mux2_rate | Gb/s | ucml_mux2 data rate with a half-rate clock on S selecting on both edges |

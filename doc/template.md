@@ -22,7 +22,7 @@ The bands come from the floorplan of the two two-level cells at the sizes below,
 | upper pairs | both data pairs | 26.37 | 11.57 | 16.82 |
 | loads | two rppd 0.8 x 4.4 um | 2.56 | 17.93 | 22.34 |
 
-ucml_mux2 is 26.88 um wide (56 sites), 621 um2. ucml_latch is 20.64 um wide (43 sites), 477 um2, with its data and hold pairs side by side in the upper band and the clock pair in the lower band. The first floorplan counted the gap between the two upper rings twice and gave 27.36 um and 21.12 um. The wiring between the bands runs on Metal2 over the rings and needs no width of its own (see `doc/two_level.md`).
+ucml_mux2 is 26.88 um wide (56 sites), 621 um2. ucml_latch is 16.8 um wide (35 sites), 388 um2, with its data and hold pairs side by side in the upper band and the clock pair in the lower band. The first floorplan counted the gap between the two upper rings twice and gave 27.36 um and 21.12 um. The wiring between the bands runs on Metal2 over the rings and needs no width of its own (see `doc/two_level.md`).
 
 ucml_bias holds the `VBN` filter capacitor in one ring that spans the tail, lower and upper bands on the right of the cell. The reference unit sits in the tail band, its replica device in the lower band and the gate resistor above them on the left. The template height is therefore set by the mux2 and not by the capacitor, which widens only the bias cell (41.3 um, 954 um2).
 
@@ -35,9 +35,9 @@ All stages are x1 stages with a 300 uA tail of six bias units and two 1.5 kOhm r
 | every x1 tail | six bias units | 6 x 4 um, L = 0.5 um | 6 x 2 |
 | every x1 load | rppd | 0.8 um wide, 4.4 um long | |
 | ucml_buf_x1 | pair | 12 um each half | 4 x 3 um |
-| ucml_latch | data pair | 15 um each half | 6 x 2.5 um |
-| ucml_latch | hold pair | 20 um each half | 8 x 2.5 um |
-| ucml_latch | clock pair | 15 um each half | 6 x 2.5 um |
+| ucml_latch | data pair | 10 um each half | 4 x 2.5 um |
+| ucml_latch | hold pair | 15 um each half | 6 x 2.5 um |
+| ucml_latch | clock pair | 15 um on the CLK half, 20 um on the CLK_N half | 6 x 2.5 um and 8 x 2.5 um |
 | ucml_mux2 | each data pair | 30 um each half | 10 x 3 um |
 | ucml_mux2 | select pair | 30 um each half | 10 x 3 um |
 | ucml_bias | reference unit | 4 um, L = 0.5 um | 2 x 2 um |
@@ -80,6 +80,8 @@ Every struck net passed at 30 fC at every corner, in both states and, for the la
 | mux2 output | 48.7 fC | 47.4 fC | 46.1 fC |
 | mux2 select-pair drains | 57.3 fC | 57.3 fC | 54.2 fC |
 | bias `IREF`, seen at a buffer output | 469.8 fC | 873.8 fC | 632.1 fC |
+
+The latch was first drawn with 15 um clock and data pairs and a 20 um hold pair, from the schematic runs below. The latch sizing study of `doc/latch_sizing.md`, run on extracted variants with the hardened hold, chose the sizes in the table. The rest of this section is the schematic study that set the first sizes.
 
 The hold and clock pairs trade the storage row against the toggle row. A 15 um hold pair reached 4.5 GHz but fell to 26 fC, and every candidate with a 20 um hold pair failed at 4.25 GHz at the slow corner. The chosen latch therefore meets both rows with little margin: 32.5 fC against 30 fC, and 4 GHz with the next step of the list, 5 GHz, failing. No candidate reaches the 6 GHz toggle stretch row. The mux2 reaches 7 Gb/s, above its 6 Gb/s stretch row.
 

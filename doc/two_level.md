@@ -4,7 +4,7 @@ The latch and the 2:1 mux are the two-level stages of the library. Each puts a l
 
 | cell | function | lower pair | upper pairs | width | area |
 |---|---|---|---|---|---|
-| ucml_latch | `Q = D` while `CLK = 1`, holds while `CLK = 0` | clock, 6 x 2.5 um | data 6 x 2.5 um, hold 8 x 2.5 um | 20.64 um (43 sites) | 476.8 um2 |
+| ucml_latch | `Q = D` while `CLK = 1`, holds while `CLK = 0` | clock, 6 x 2.5 um (`CLK`) and 8 x 2.5 um (`CLK_N`) | data 4 x 2.5 um, hold 6 x 2.5 um | 16.8 um (35 sites) | 388.1 um2 |
 | ucml_mux2 | `Y = S ? A1 : A0` | select, 10 x 3 um | two data pairs, 10 x 3 um | 26.88 um (56 sites) | 620.9 um2 |
 
 Both cells are 23.10 um high. The areas are the `area_um2` figures of `signoff run signoff/ucml.toml`.
