@@ -42,6 +42,10 @@ datasheet-check: $(VENV)/installed
 upset-study: cells
 	$(PYTHON) -m ucml.upset study
 
+# Latch variants drawn, extracted and run at every corner, into doc/latch_sizing.md
+latch-study: cells
+	$(PYTHON) -m ucml.latch_study
+
 # The upset study's own tests, which the charge_extractor fault must fail
 upset-test: cells
 	$(PYTHON) -m pytest -q tests/test_upset.py
@@ -69,4 +73,4 @@ $(VENV)/installed: pyproject.toml
 	$(PYTHON) -m pip install -q --disable-pip-version-check -e '.[test]'
 	touch $@
 
-.PHONY: all gds cells lib views datasheet datasheet-check upset-study upset-test test capacitance design check
+.PHONY: all gds cells lib views datasheet datasheet-check upset-study latch-study upset-test test capacitance design check

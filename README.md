@@ -25,10 +25,12 @@ The template, the stage sizes and the measurements behind them are in `doc/templ
 
 The `kit` bench (`benches/kit.sp` with `benches/kit.py`) measures each ucml cell beside its kit counterpart, sg13g2_buf_1, sg13g2_dlhq_1 and sg13g2_mux2_1, in one deck: delays at 5 fF and 20 fF, supply power at 1, 2 and 4 Gb/s, the serial rates of both muxes, and the toggle rates of ucml_buf_x1 and ucml_latch. How it drives and judges the cells is in `doc/kit.md`, and its figures are in the datasheet.
 
-The `upset` bench (`python -m ucml.upset bench`, run by signoff) strikes every net of the extracted cells that holds an n+ source or drain junction once with the stated 30 fC, in every input state, and a storage cell while it holds, 20 ps and 0.5 ns after its closing edge with `D` turning at the hold of the committed Liberty and again 0.5 ns later. It prints `upset.fraction_pct` and `upset.storage_upsets`. `make upset-study` finds the critical charge of every net by bisection, measures the n+ spacing of every pair of struck nets on the GDS, repeats both for layout variants with the rings left out and the pair spacing doubled and tripled (drawn and extracted under `build/upset/variants/`), and writes `doc/upset.md`. It took 17 minutes with 6 workers (76 core-minutes of ngspice) at commit c13cf1f. `make upset-test` runs the study's own tests, which the planted `charge_extractor` fault must fail.
+The `upset` bench (`python -m ucml.upset bench`, run by signoff) strikes every net of the extracted cells that holds an n+ source or drain junction once with the stated 30 fC, in every input state, and a storage cell while it holds, 20 ps and 0.5 ns after its closing edge with `D` turning at the hold of the committed Liberty and again 0.5 ns later. It prints `upset.fraction_pct` and `upset.storage_upsets`. `make upset-study` finds the critical charge of every net by bisection, measures the n+ spacing of every pair of struck nets on the GDS, repeats both for layout variants with the rings left out and the pair spacing doubled and tripled (drawn and extracted under `build/upset/variants/`), and writes `doc/upset.md`. It took 22.5 minutes with 4 workers (86.8 core-minutes) at commit 22dc6e9. `make upset-test` runs the study's own tests, which the planted `charge_extractor` fault must fail.
 
 
 The `hold_falling` tables of ucml_latch state its hardened hold, the earliest opposite `D` change after the closing edge at which the latch survives a 30 fC strike on either output 20 ps after the edge (see `doc/characterisation.md`). Signoff does not compare it, and the `hold` bench (`python -m ucml.characterise.holdbench bench`) checks it at `D` and clock slews of 70 ps at each corner: the latch stores, survives the strike on either output, and loses its state with `D` 10 ps earlier. The latch bench's post step prints `latch.hold_margin_ps`, the least CLK-to-Q delay of the Liberty less its latest hardened hold.
+
+`make latch-study` draws seven latch variants beside the drawn ucml_latch from the two-level generator, each with its own CDL, extracts them with `signoff extract` under `build/latch_study/`, and runs each at every corner as a divide-by-two with one clock buffer for both latches and with one for each, for its hardened hold, its least storage charge 0.5 ns into the hold phase, its held swing and tail current, and its CLK-to-Q delay beside sg13g2_dlhq_1. It writes `doc/latch_sizing.md`, with the variant that the study chooses. Its run at commit 7d7a04e, with the sizes of 22dc6e9 and the study not yet committed, took 22.2 minutes on 4 cores (85 core-minutes). It does not run in CI.
 
 ## Using the cells in a design
 
@@ -104,12 +106,14 @@ The limits of the Liberty mark the edge of the characterised tables, and beyond 
 
 `make design` (`python -m ucml.views.design`) runs all of the above at every corner of `signoff/ucml.toml`, with the Tcl and Yosys scripts and logs written to `build/views/CORNER/` and `build/views/yosys/`. It first requires every input that an arc or a constraint names, and its partner, to have a `max_transition`, and every output with an arc to have a `max_capacitance`. It then requires the ports and directions of every model to equal the pins of its Liberty cell. It fails on any Yosys message, any OpenSTA error or unexpected warning, a negative slack, any violator, a missing report and any line of output it cannot read. `--netlist`, `--top`, `--models`, `--lib` (once for each corner), `--out`, and `--load Y=PF` in place of the load on an output, change its inputs. `tests/test_design.py` runs it on the committed views and on broken copies of them.
 
-At commit 02c92b1, `make design` printed these figures:
+At commit 22dc6e9, `make design` printed these figures:
 
 | corner | worst setup slack (ns) | worst hold slack (ns) | greatest slew against its limit (ns) | least pulse width slack (ns) |
 |---|---|---|---|---|
-| typ_1p20V_25C | 0.1013 | 0.1686 | 0.3163 of 0.4 at `mux/A1` | 0.0754 at `latch0/CLK` |
-| slow_1p08V_125C | 0.1109 | 0.1547 | 0.3473 of 0.4 at `mux/A1` | 0.0536 at `latch0/CLK` |
-| slowlowres_1p08V_125C | 0.0902 | 0.1775 | 0.2878 of 0.4 at `mux/A1` | 0.0927 at `latch0/CLK` |
+| typ_1p20V_25C | 0.1125 | 0.0620 | 0.2762 of 0.4 at `output_buffer/A` | 0.0791 at `latch0/CLK` |
+| slow_1p08V_125C | 0.1223 | 0.0228 | 0.3189 of 0.4 at `output_buffer/A` | 0.0567 at `latch0/CLK` |
+| slowlowres_1p08V_125C | 0.0995 | 0.0422 | 0.2646 of 0.4 at `output_buffer/A` | 0.0961 at `latch0/CLK` |
+
+The hold slacks are small because the latch's hold is its hardened hold, 46 to 85 ps after the closing edge at 70 ps slews, where the functional hold of the first drawn latch lay about 25 ps before the edge.
 
 The paths from the latches through the mux to `Y` are not timed, because `Y` has no output delay. The mux selects `Q0` on the falling edge of its `S` and `Q1` on the rising edge, so you check by hand, with `report_arrival` on `mux/A0`, `mux/A1` and `mux/S`, that the latch outputs reach the mux before those edges whenever ucml_latch, ucml_mux2 or ucml_buf_x1 changes.

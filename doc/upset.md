@@ -2,7 +2,7 @@
 
 Every net of the extracted cells that holds an n+ source or drain junction (VSS aside) is struck with a double-exponential current (30 ps rise, 150 ps fall) drawn into VSS, and its critical charge is found by bisection on a log scale from 1 to 1000 fC in 8 steps. Inputs are driven through ucml_buf_x1 at the legal levels, and each output is loaded by one ucml_buf_x1. A storage cell is struck while it holds, 20 ps and 0.5 ns after its closing edge, with `D` turning to the opposite value at the hold of the committed Liberty and again 0.5 ns after the edge. It is upset when, 3 ns after the strike, its stored differential is not at least half the stated swing with the stored sign. Any other cell is upset when its differential output falls below half the stated swing within 1 ns of the strike (10 ns for a strike on the bias cell, judged on a ucml_buf_x1 that it biases). Charges in bold lie at or below the stated 30 fC.
 
-This page was written by `make upset-study` on commit c13cf1f. The runs are simulations of the extracted netlists with the kit's models. They model no charge collection, funnelling or sharing in the substrate, and no silicon or beam result is claimed.
+This page was written by `make upset-study` on commit 22dc6e9 with uncommitted changes. The runs are simulations of the extracted netlists with the kit's models. They model no charge collection, funnelling or sharing in the substrate, and no silicon or beam result is claimed.
 
 ## Critical charge of each net
 
@@ -13,11 +13,11 @@ The least charge over every input state, stored value, strike time and `D` timin
 | ucml_buf_x1 | Y | 42.6 fC | 43.7 fC | 42.6 fC |
 | ucml_buf_x1 | Y_N | 42.6 fC | 43.7 fC | 42.6 fC |
 | ucml_buf_x1 | tail | 410.5 fC | 537.6 fC | 509.4 fC |
-| ucml_latch | Q | **20.5 fC** | **21.1 fC** | **13.0 fC** |
-| ucml_latch | Q_N | **20.5 fC** | **20.5 fC** | **13.3 fC** |
-| ucml_latch | sd | **26.2 fC** | **26.9 fC** | **17.5 fC** |
-| ucml_latch | sh | 239.3 fC | 339.8 fC | 273.8 fC |
-| ucml_latch | tail | 177.8 fC | 252.5 fC | 164.0 fC |
+| ucml_latch | Q | 40.3 fC | 44.9 fC | 38.2 fC |
+| ucml_latch | Q_N | 41.4 fC | 46.1 fC | 39.2 fC |
+| ucml_latch | sd | 43.7 fC | 48.7 fC | 43.7 fC |
+| ucml_latch | sh | 245.8 fC | 330.8 fC | 281.3 fC |
+| ucml_latch | tail | 220.7 fC | 305.1 fC | 245.8 fC |
 | ucml_mux2 | Y | 58.8 fC | 60.4 fC | 57.3 fC |
 | ucml_mux2 | Y_N | 58.8 fC | 60.4 fC | 57.3 fC |
 | ucml_mux2 | s0 | 79.1 fC | 83.5 fC | 73.0 fC |
@@ -30,15 +30,11 @@ The least charge over every input state, stored value, strike time and `D` timin
 
 | corner | struck nets | above the stated charge | storage nets at or below it |
 |---|---|---|---|
-| typ_1p20V_25C | 15 | 12 (80%) | 2 |
-| slow_1p08V_125C | 15 | 12 (80%) | 2 |
-| slowlowres_1p08V_125C | 15 | 12 (80%) | 2 |
+| typ_1p20V_25C | 15 | 15 (100%) | 0 |
+| slow_1p08V_125C | 15 | 15 (100%) | 0 |
+| slowlowres_1p08V_125C | 15 | 15 (100%) | 0 |
 
-These nets were upset at or below the stated charge:
-
-- ucml_latch Q, at typ_1p20V_25C, slow_1p08V_125C, slowlowres_1p08V_125C
-- ucml_latch Q_N, at typ_1p20V_25C, slow_1p08V_125C, slowlowres_1p08V_125C
-- ucml_latch sd, at typ_1p20V_25C, slow_1p08V_125C, slowlowres_1p08V_125C
+No net was upset at or below the stated charge.
 
 ## Storage nets of ucml_latch
 
@@ -46,14 +42,14 @@ The least charge over both stored values, for each strike time after the closing
 
 | net | corner | 20 ps, D at the hold | 20 ps, D 0.5 ns late | 0.5 ns, D at the hold | 0.5 ns, D 0.5 ns late |
 |---|---|---|---|---|---|
-| Q | typ_1p20V_25C | **20.5 fC** | 65.5 fC | 63.8 fC | 67.3 fC |
-| Q | slow_1p08V_125C | **21.1 fC** | 69.2 fC | 63.8 fC | 67.3 fC |
-| Q | slowlowres_1p08V_125C | **13.0 fC** | 58.8 fC | 54.2 fC | 57.3 fC |
-| Q_N | typ_1p20V_25C | **20.5 fC** | 65.5 fC | 63.8 fC | 67.3 fC |
-| Q_N | slow_1p08V_125C | **20.5 fC** | 69.2 fC | 63.8 fC | 65.5 fC |
-| Q_N | slowlowres_1p08V_125C | **13.3 fC** | 58.8 fC | 54.2 fC | 57.3 fC |
+| Q | typ_1p20V_25C | 40.3 fC | 52.8 fC | 52.8 fC | 54.2 fC |
+| Q | slow_1p08V_125C | 44.9 fC | 54.2 fC | 52.8 fC | 54.2 fC |
+| Q | slowlowres_1p08V_125C | 38.2 fC | 47.4 fC | 44.9 fC | 46.1 fC |
+| Q_N | typ_1p20V_25C | 41.4 fC | 52.8 fC | 52.8 fC | 54.2 fC |
+| Q_N | slow_1p08V_125C | 46.1 fC | 54.2 fC | 52.8 fC | 54.2 fC |
+| Q_N | slowlowres_1p08V_125C | 39.2 fC | 47.4 fC | 44.9 fC | 46.1 fC |
 
-The hold read from the Liberty at the bench's slews ranged from -42.4 to -31.3 ps.
+The hold read from the Liberty at the bench's slews ranged from 32.9 to 77.8 ps.
 
 ## Spacing and layout variants
 
@@ -67,10 +63,10 @@ The least distance between the n+ diffusions of each pair of struck nets, measur
 | ucml_latch | Q, Q_N | 1.500 | 3.000 | 4.500 |
 | ucml_latch | Q, sd | 0.130 | 0.130 | 0.130 |
 | ucml_latch | Q, sh | 0.130 | 0.130 | 0.130 |
-| ucml_latch | Q, tail | 3.115 | 3.117 | 3.115 |
+| ucml_latch | Q, tail | 3.115 | 3.115 | 3.115 |
 | ucml_latch | Q_N, sd | 0.130 | 0.130 | 0.130 |
 | ucml_latch | Q_N, sh | 0.130 | 0.130 | 0.130 |
-| ucml_latch | Q_N, tail | 3.575 | 3.997 | 4.505 |
+| ucml_latch | Q_N, tail | 3.123 | 3.264 | 3.561 |
 | ucml_latch | sd, sh | 1.500 | 2.010 | 2.010 |
 | ucml_latch | sd, tail | 0.130 | 0.130 | 0.130 |
 | ucml_latch | sh, tail | 0.130 | 0.130 | 0.130 |
@@ -93,11 +89,11 @@ The least critical charge of each net over every corner, state and time:
 | ucml_buf_x1 | Y | 42.6 fC | 42.6 fC | 42.6 fC |
 | ucml_buf_x1 | Y_N | 42.6 fC | 42.6 fC | 42.6 fC |
 | ucml_buf_x1 | tail | 410.5 fC | 421.7 fC | 410.5 fC |
-| ucml_latch | Q | **13.0 fC** | **13.3 fC** | **13.3 fC** |
-| ucml_latch | Q_N | **13.3 fC** | **13.7 fC** | **13.7 fC** |
-| ucml_latch | sd | **17.5 fC** | **17.9 fC** | **17.9 fC** |
-| ucml_latch | sh | 239.3 fC | 239.3 fC | 239.3 fC |
-| ucml_latch | tail | 164.0 fC | 164.0 fC | 164.0 fC |
+| ucml_latch | Q | 38.2 fC | 38.2 fC | 38.2 fC |
+| ucml_latch | Q_N | 39.2 fC | 39.2 fC | 39.2 fC |
+| ucml_latch | sd | 43.7 fC | 43.7 fC | 43.7 fC |
+| ucml_latch | sh | 245.8 fC | 245.8 fC | 245.8 fC |
+| ucml_latch | tail | 220.7 fC | 220.7 fC | 220.7 fC |
 | ucml_mux2 | Y | 57.3 fC | 57.3 fC | 57.3 fC |
 | ucml_mux2 | Y_N | 57.3 fC | 57.3 fC | 57.3 fC |
 | ucml_mux2 | s0 | 73.0 fC | 73.0 fC | 73.0 fC |
@@ -121,4 +117,4 @@ wrote build/extracted/ucml_tap.spice
 
 Its n+ diffusion (Activ outside pSD) is the same as with the rings drawn in every cell, by XOR, so its spacing equals that of the drawn cells.
 
-The study took 996 s and 76.1 core-minutes of ngspice.
+The study took 1349 s and 86.8 core-minutes of ngspice.
