@@ -30,7 +30,7 @@ The `upset` bench (`python -m ucml.upset bench`, run by signoff) strikes every n
 
 The `hold_falling` tables of ucml_latch state its hardened hold, the earliest opposite `D` change after the closing edge at which the latch survives a 30 fC strike on either output 20 ps after the edge (see `doc/characterisation.md`). Signoff does not compare it, and the `hold` bench (`python -m ucml.characterise.holdbench bench`) checks it at `D` and clock slews of 70 ps at each corner: the latch stores, survives the strike on either output, and loses its state with `D` 10 ps earlier. The latch bench's post step prints `latch.hold_margin_ps`, the least CLK-to-Q delay of the Liberty less its latest hardened hold.
 
-`make latch-study` draws seven latch variants beside the drawn ucml_latch from the two-level generator, each with its own CDL, extracts them with `signoff extract` under `build/latch_study/`, and runs each at every corner as a divide-by-two with one clock buffer for both latches and with one for each, for its hardened hold, its least storage charge 0.5 ns into the hold phase, its held swing and tail current, and its CLK-to-Q delay beside sg13g2_dlhq_1. It writes `doc/latch_sizing.md`, with the variant that the study chooses. Its run at commit 7d7a04e, with the sizes of 22dc6e9 and the study not yet committed, took 22.2 minutes on 4 cores (85 core-minutes). It does not run in CI.
+`make latch-study` draws seven latch variants beside the drawn ucml_latch from the two-level generator, each with its own CDL, extracts them with `signoff extract` under `build/latch_study/`, and runs each at every corner as a divide-by-two with one clock buffer for both latches and with one for each, for its hardened hold, its least storage charge 0.5 ns into the hold phase, its held swing and tail current, and its CLK-to-Q delay beside sg13g2_dlhq_1. It writes `doc/latch_sizing.md`, with the variant that the study chooses. Its run at commit 22dc6e9, with the study not yet committed, took 22.2 minutes on 4 cores (87 core-minutes). It does not run in CI.
 
 ## Using the cells in a design
 

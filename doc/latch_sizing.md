@@ -1,6 +1,6 @@
 # Latch sizing
 
-This file is written by `python -m ucml.latch_study`, which `make latch-study` runs, at commit 7d7a04e with uncommitted changes. That run took 22.2 minutes on 4 cores (85 core-minutes).
+This file is written by `python -m ucml.latch_study`, which `make latch-study` runs, at commit 22dc6e9 with uncommitted changes. That run took 22.2 minutes on 4 cores (87 core-minutes).
 
 ## Design of the study
 
@@ -91,7 +91,7 @@ A row is met when it holds at every corner of the run. Where it does not, the co
 
 The variant that meets the most rows at every corner is chosen. On a tie the drawn latch is kept, and between other tied variants the one with the larger least hold margin is taken.
 
-The chosen variant is **drawn**. It meets 5 of the 6 rows at every corner, as d10_h15 and clock_asym and clock_wide do, and the drawn latch is kept on a tie. It misses the hold margin of at least 20 ps (`latch_hold_margin`). Its least hold margin is -89.4 ps and its lowest divide-by-two rate with a buffer for each clock is 4.25 GHz.
+The chosen variant is **drawn**. It meets 5 of the 6 rows at every corner, as d10_h15, clock_asym and clock_wide do, and the drawn latch is kept on a tie. It misses the hold margin of at least 20 ps (`latch_hold_margin`). Its least hold margin is -89.4 ps and its lowest divide-by-two rate with a buffer for each clock is 4.25 GHz.
 
 ## Rows that no variant meets
 
@@ -102,5 +102,7 @@ No variant meets the hold margin of at least 20 ps (`latch_hold_margin`) at ever
 A buffer for each latch clock gains between 1 and 2 steps of 0.25 GHz over one shared buffer, the most for clock_wide at typ_1p20V_25C.
 
 Wherever the hardened hold was found at every point, its latest lies at a clock slew of 320 ps. The least CLK to Q lies at a clock slew of 400 ps.
+
+The clock_asym variant has the sizes of the drawn latch, so its figures repeat those of drawn.
 
 The d10_h20 variant, an 8-finger hold pair beside a 4-finger data pair, leaves the data-side lower drain no free track straight up to its upper pair. The two-level generator carries that drain along its row to a track under the data pair's common source.
