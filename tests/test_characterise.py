@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from ucml.characterise import CharacteriseError, arcs, bench, corners, lef_area, libread, model, plain_cells
-from ucml.characterise import spice, verilog, waves
+from ucml.characterise import search, spice, verilog, waves
 from ucml.characterise.__main__ import COMMAND
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -401,20 +401,20 @@ def test_boundary_found_from_either_side(edge, start):
         probes.append(offset)
         return offset >= edge
 
-    found = arcs.boundary(check, start)
+    found = search.boundary(check, start)
     print(f"boundary {edge / PS:.1f} ps from {start / PS:.0f} ps: {found / PS:.3f} ps after {len(probes)} probes")
-    assert edge <= found <= edge + arcs.RESOLUTION
+    assert edge <= found <= edge + search.RESOLUTION
     assert len(probes) < 20
 
 
 def test_boundary_still_fails():
     with pytest.raises(CharacteriseError, match="ucml_latch setup: the cell still fails at"):
-        arcs.boundary(lambda offset: False, 50 * PS, what="ucml_latch setup")
+        search.boundary(lambda offset: False, 50 * PS, what="ucml_latch setup")
 
 
 def test_boundary_still_works():
     with pytest.raises(CharacteriseError, match="ucml_latch hold: the cell still works at"):
-        arcs.boundary(lambda offset: True, -40 * PS, what="ucml_latch hold")
+        search.boundary(lambda offset: True, -40 * PS, what="ucml_latch hold")
 
 
 # Input waveforms
@@ -493,7 +493,7 @@ def test_pulse_search_keeps_the_clock_in_order(cells, typical, monkeypatch, tmp_
     monkeypatch.setattr(arcs, "simulate", fake_pulse_runs(30 * PS, bad))
     latch = arcs.KINDS["ucml_latch"]
     check = latch.check("pulse", 1, 30 * PS, arcs.CONSTRAINT_SLEWS["pulse"][0], cells["ucml_latch"], typical, tmp_path)
-    found = arcs.boundary(check, 90 * PS)
+    found = search.boundary(check, 90 * PS)
     print(f"pulse width {found / PS:.2f} ps")
     assert not bad, bad[0]
 

@@ -2,6 +2,7 @@
 from ..upset import CHARGE_TOLERANCE, strike_charge
 from . import CharacteriseError
 from .bench import START, simulate, stored
+from .search import lockstep
 from .waves import integral
 
 # The stated strike, and where it falls after the closing edge at the pins
@@ -74,20 +75,11 @@ def check_runs(latch, cell, corner, folder, runs, includes=None):
 def measure(latch, cell, corner, folder, points, steps=STEPS):
     keys = [(value, data_slew, clock_slew) for data_slew, clock_slew in points for value in (1, 0)]
     searches = [bisection(steps=steps, what=f"{cell.name} at {corner.name}, {_where(key)}") for key in keys]
-    probes = [next(search) for search in searches]
-    found = {}
-    active = list(range(len(keys)))
-    while active:
-        runs = [plan(latch, cell, *keys[index], probes[index]) for index in active]
-        verdicts = check_runs(latch, cell, corner, folder, runs)
-        still = []
-        for index, verdict in zip(active, verdicts):
-            try:
-                probes[index] = searches[index].send(bool(verdict))
-                still.append(index)
-            except StopIteration as finished:
-                found[keys[index]] = finished.value
-        active = still
+
+    def check_all(probes):
+        return check_runs(latch, cell, corner, folder, [plan(latch, cell, *keys[index], offset) for index, offset in probes])
+
+    found = dict(zip(keys, lockstep(searches, check_all)))
 
     runs = [plan(latch, cell, *key, found[key], net_high=False) for key in keys]
     for key, verdict in zip(keys, check_runs(latch, cell, corner, folder, runs)):

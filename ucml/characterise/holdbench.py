@@ -8,6 +8,8 @@ from . import CONFIG, CharacteriseError, corners, logic_cells, read_config
 from .arcs import KINDS, Latch
 from .hardened import check_runs, plan
 from .libread import numbers, read
+from ..upset.errors import UpsetError
+from ..upset.study import library_paths
 
 CELL = "ucml_latch"
 # Grid point of the hold table that the bench checks, a measured point of the hardened hold
@@ -24,15 +26,15 @@ def environment(name):
     return value
 
 
-# Liberty file of a corner, from the corner that the configuration repeats with its lib
-def library_path(config, corner, root="."):
-    for entry in config.get("corner", []):
-        if entry.get("name") == corner and "lib" in entry and "process" not in entry:
-            paths = entry["lib"] if isinstance(entry["lib"], list) else [entry["lib"]]
-            if len(paths) != 1:
-                raise CharacteriseError(f"corner {corner} has {len(paths)} Liberty files, expected one")
-            return Path(root) / paths[0]
-    raise CharacteriseError(f"corner {corner} has no Liberty file in the configuration")
+# Liberty file of a corner, as the upset bench finds it
+def library_path(config, corner):
+    try:
+        paths = library_paths(config, ".")
+    except UpsetError as error:
+        raise CharacteriseError(str(error)) from None
+    if corner not in paths:
+        raise CharacteriseError(f"corner {corner} has no Liberty file in the configuration")
+    return paths[corner]
 
 
 def _cell(library, name):
@@ -63,7 +65,10 @@ def _values(timing, kinds, what):
 
 # Least CLK-to-Q delay and latest hold of the latch in a Liberty file, in seconds
 def margin(path, name=CELL):
-    library = read(path)
+    return library_margin(read(path), name)
+
+
+def library_margin(library, name=CELL):
     unit = _unit(library)
     cell = _cell(library, name)
     latch = KINDS[name]
@@ -73,13 +78,13 @@ def margin(path, name=CELL):
             if timing.attributes.get("related_pin") == latch.enable and timing.attributes.get("timing_type") == "rising_edge":
                 delays += _values(timing, ("cell_rise", "cell_fall"), f"{name} {pin.args[0]} from {latch.enable}")
     if not delays:
-        raise CharacteriseError(f"{path}: {name} has no {latch.enable} to output delay")
+        raise CharacteriseError(f"{library.args[0]}: {name} has no {latch.enable} to output delay")
     holds = []
     for timing in cell.child("pin", latch.data).children("timing"):
         if timing.attributes.get("timing_type") == "hold_falling":
             holds += _values(timing, ("rise_constraint", "fall_constraint"), f"{name} {latch.data} hold")
     if not holds:
-        raise CharacteriseError(f"{path}: {name} has no hold_falling on {latch.data}")
+        raise CharacteriseError(f"{library.args[0]}: {name} has no hold_falling on {latch.data}")
     least, latest = min(delays) * unit, max(holds) * unit
     return {"least_delay": least, "latest_hold": latest, "margin": least - latest}
 

@@ -2,6 +2,7 @@
 from pathlib import Path
 
 from ..characterise import CharacteriseError
+from ..characterise.holdbench import library_margin
 from ..characterise.libread import lookup, read, table
 from . import DatasheetError
 
@@ -100,15 +101,10 @@ def constraint(library, name, pin, timing_type, slew):
     return max(values)
 
 
-# Latest value of a constraint over every table point of both senses
-def latest(library, name, pin, timing_type):
+
+# Latest hold of a latch over its whole table, in ps, as the hold margin row takes it
+def latest_hold(library, name):
     try:
-        timings = [timing for timing in cell(library, name).child("pin", pin).children("timing")
-                   if timing.attributes.get("timing_type") == timing_type]
-        values = [value for timing in timings for kind in ("rise_constraint", "fall_constraint")
-                  for group in timing.children(kind) for row in table(library, group)[2] for value in row]
+        return library_margin(library, name)["latest_hold"] * 1e12
     except CharacteriseError as error:
         raise DatasheetError(f"{library.args[0]}: {error}") from None
-    if not values:
-        raise DatasheetError(f"{library.args[0]}: {timing_type} on {name} {pin} holds no table")
-    return max(values)

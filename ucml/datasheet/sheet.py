@@ -3,7 +3,7 @@ import re
 
 from . import COMMAND, DatasheetError, figure
 from .layout import BIAS_TAIL, BIAS_VBN, CELLS, DELAYS, POWERS, RATE
-from .liberty import constraint, delays, input_capacitance, latest
+from .liberty import constraint, delays, input_capacitance, latest_hold
 from .tables import NOT_MEASURED, where
 
 PS = 1000.0
@@ -17,8 +17,8 @@ CONSTRAINTS = {
                    ("least CLK pulse width", "CLK", "min_pulse_width")),
 }
 
-# Latest constraints of the latch over every slew of the table
-LATEST = {"ucml_latch": (("latest hardened hold, any slews", "D", "hold_falling"),)}
+# Latest hold of the latch over every slew of its table
+LATEST_HOLD = {"ucml_latch": "latest hardened hold, any slews"}
 
 
 # Read a SPICE capacitance such as 5f as femtofarads
@@ -142,9 +142,9 @@ class Sheet:
             for label, pin, timing_type in CONSTRAINTS.get(cell.name, ()):
                 lines.append([label, "ps", "Liberty", *(figure(constraint(self.libraries[name], cell.name, pin, timing_type,
                                                                           points[name][0]) * PS) for name in names)])
-            for label, pin, timing_type in LATEST.get(cell.name, ()):
-                lines.append([label, "ps", "Liberty", *(figure(latest(self.libraries[name], cell.name, pin, timing_type)
-                                                               * PS) for name in names)])
+            if cell.name in LATEST_HOLD:
+                lines.append([LATEST_HOLD[cell.name], "ps", "Liberty",
+                              *(figure(latest_hold(self.libraries[name], cell.name)) for name in names)])
             for pin in pins.inputs:
                 lines.append([f"input capacitance {pin}", "fF", "Liberty",
                               *(figure(input_capacitance(self.libraries[name], cell.name, [pin, pins.complement[pin]]) * FF)
