@@ -7,6 +7,7 @@ from pathlib import Path
 
 from . import CONFIG, CharacteriseError, choose, read_config, usable_cores
 from .arcs import CONSTRAINT_SLEWS, KINDS, LOADS, SLEWS, Plain, Task, worst
+from .hardened import fill
 from .libread import lookup, read, table
 
 TOLERANCE = 0.05
@@ -65,14 +66,16 @@ def compare(library, cell, results):
                 continue
             value = lookup(*table(library, timing.one(name)), slew * 1e9, load * 1e12) * 1e-9
             rows.append((f"{related}-{pin} {name}", slew, load, value, worst(items, key)[key]))
-    # The hold table states the hardened hold, never earlier than the functional one
+    # The hold table states the hardened hold, raised to the functional one as the characteriser does
     functional = {key: value for task, result in results.items() if task.kind == "hold"
                   for key, value in result["values"].items()}
-    hardened = {key: max(value, functional.get(key, value)) for task, result in results.items()
-                if task.kind == "hardened" for key, value in result["values"].items()}
-    results = {task: result for task, result in results.items() if task.kind != "hold" or not hardened}
-    if hardened:
-        results[Task(cell.name, "", "hold", ())] = {"values": hardened}
+    measured = {key: value for task, result in results.items() if task.kind == "hardened"
+                for key, value in result["values"].items()}
+    if measured:
+        data_slews = sorted({data_slew for _, data_slew, _ in measured})
+        clock_slews = sorted({clock_slew for _, _, clock_slew in measured})
+        results = {task: result for task, result in results.items() if task.kind != "hold"}
+        results[Task(cell.name, "", "hold", ())] = {"values": fill(functional, measured, data_slews, clock_slews)}
     constraints = {"setup": "setup_falling", "hold": "hold_falling", "pulse": "min_pulse_width"}
     for task, result in results.items():
         if task.kind not in constraints:
